@@ -1,5 +1,6 @@
 Sicapo stage-1 residue, 64 levels each following its mirror, and threshold probes
 
+.include $ROOT/spice/front_mdac.spice
 .include $ROOT/spice/front_core.spice
 .include $ROOT/spice/flash_front.spice
 .include $ROOT/spice/stage_cell.spice
@@ -39,7 +40,7 @@ XBIAS pd vrefp vrefn vcm pre ibf ib2 ib3 ib4 ib5 ib6 ib7 vdda vssa bias
 XFRONT inp inn o1p o1n vrefp vrefn vcm ibf ph1 ph1b ph1e ph2 ph2b
 + c1p c1n c1pb c1nb c2p c2n c2pb c2nb c3p c3n c3pb c3nb
 + c4p c4n c4pb c4nb c5p c5n c5pb c5nb c6p c6n c6pb c6nb
-+ pre pd vdda vssa front_core
++ pre pd vdda vssa front_mdac
 XFLASH inp inn vrefp vrefn vcm ph1 ph1b ph1e ph2 ph2b lat2
 + c1p c1n c1pb c1nb c2p c2n c2pb c2nb c3p c3n c3pb c3nb
 + c4p c4n c4pb c4nb c5p c5n c5pb c5nb c6p c6n c6pb c6nb

@@ -1,21 +1,13 @@
-* stage-1 MDAC: four 250 fF units a side sample the input directly, flip-around gain of 4
-* comparator k of the flash sits at threshold (2k - 7) x 0.1 V
+* stage-1 MDAC core: eight 250 fF units a side, flip-around gain of 4
+* The bottom plates are driven by the bootstrapped switches of front_mdac while phase 1
+* samples, and by the DAC while phase 2 amplifies. Comparator k of the flash sits at
+* threshold (2k - 7) x 0.1 V.
 
-.subckt front_core INP INN OUTP OUTN VREFP VREFN VCM IBIAS
+.subckt front_core BFP B1P B2P B3P BFN B1N B2N B3N OUTP OUTN VREFP VREFN VCM IBIAS
 + PH1 PH1B PH1E PH2 PH2B
 + C1P C1N C1PB C1NB C2P C2N C2PB C2NB C3P C3N C3PB C3NB
 + C4P C4N C4PB C4NB C5P C5N C5PB C5NB C6P C6N C6PB C6NB
 + PRE PD VDD VSS
-
-* input switches, one bootstrapped switch a unit
-XBFP INP BFP PH1 PH1B PD VDD VSS boot_switch
-XB1P INP B1P PH1 PH1B PD VDD VSS boot_switch
-XB2P INP B2P PH1 PH1B PD VDD VSS boot_switch
-XB3P INP B3P PH1 PH1B PD VDD VSS boot_switch
-XBFN INN BFN PH1 PH1B PD VDD VSS boot_switch
-XB1N INN B1N PH1 PH1B PD VDD VSS boot_switch
-XB2N INN B2N PH1 PH1B PD VDD VSS boot_switch
-XB3N INN B3N PH1 PH1B PD VDD VSS boot_switch
 
 * capacitor array, top plates on the summing nodes
 * 11 um square: 250 fF, for kT/C of the stage and 0.04% matching
@@ -57,9 +49,20 @@ XMRP OUTP PH1B OUTN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 
 XOTA SP SN OUTP OUTN VCM IBIAS PH2 PH1 PRE PD VDD VSS ota_front
 
 * estimated wiring until the core is drawn
-CWSP SP VSS 60f
-CWSN SN VSS 60f
+* Each summing node takes the plan's 0.3 pF of wiring and junctions, less the 15 fF of
+* junction that the top-plate switch already carries. Each bottom plate takes its 11.3 um
+* square of metal 3 over the substrate and a share of the wire to its switches.
+CWSP SP VSS 285f
+CWSN SN VSS 285f
 CWOP OUTP VSS 80f
 CWON OUTN VSS 80f
+CWBFP BFP VSS 15f
+CWB1P B1P VSS 15f
+CWB2P B2P VSS 15f
+CWB3P B3P VSS 15f
+CWBFN BFN VSS 15f
+CWB1N B1N VSS 15f
+CWB2N B2N VSS 15f
+CWB3N B3N VSS 15f
 
 .ends front_core

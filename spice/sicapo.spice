@@ -12,7 +12,7 @@ XBIAS PD VREFP VREFN VCM PRE IBF IB2 IB3 IB4 IB5 IB6 IB7 VDDA VSSA bias
 XFRONT INP INN O1P O1N VREFP VREFN VCM IBF PH1 PH1B PH1E PH2 PH2B
 + C1P C1N C1PB C1NB C2P C2N C2PB C2NB C3P C3N C3PB C3NB
 + C4P C4N C4PB C4NB C5P C5N C5PB C5NB C6P C6N C6PB C6NB
-+ PRE PD VDDA VSSA front_core
++ PRE PD VDDA VSSA front_mdac
 XFLASH INP INN VREFP VREFN VCM PH1 PH1B PH1E PH2 PH2B LAT2
 + C1P C1N C1PB C1NB C2P C2N C2PB C2NB C3P C3N C3PB C3NB
 + C4P C4N C4PB C4NB C5P C5N C5PB C5NB C6P C6N C6PB C6NB
