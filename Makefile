@@ -37,8 +37,9 @@ build/logic/sicapo_ctrl_gates.json: rtl/sicapo_ctrl.sv
 	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top sicapo_ctrl -flatten; \
 	  abc -g AND,NAND,OR,NOR,XOR,XNOR,ANDNOT,ORNOT; opt_clean; write_json $@"
 
-build/logic/sicapo_ctrl_xspice.spice: build/logic/sicapo_ctrl_gates.json scripts/logic_netlist.py
-	$(PYTHON) scripts/logic_netlist.py xspice $< $(STDCELLS) sicapo_ctrl $@
+build/logic/sicapo_ctrl_xspice.spice: build/logic/sicapo_ctrl_gates.json build/logic/sicapo_ctrl_cells.json \
+  scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py xspice $< $(STDCELLS) sicapo_ctrl $@ build/logic/sicapo_ctrl_cells.json
 
 build/logic/sicapo_ctrl_cells.json: rtl/sicapo_ctrl.sv
 	@mkdir -p $(@D)

@@ -14,7 +14,9 @@ Sicapo power-down current with the clock held high and then low
 * The logic is the synthesised netlist of kit cells here. The converter runs for four
 * clock periods, so that every latch has decided once, because the operating point leaves
 * the comparators' output latches balanced. PD then rises with the clock high, the clock
-* stops high until 1.4 us, and it falls and stays low.
+* stops high until 21.4 us, and it falls and stays low. Each current is read 20 us after
+* its clock state begins, so that nodes left to leakage at ff_hot have drifted to where
+* they settle.
 VDDA vdda_source 0 {vdd}
 RDDA vdda_source vdda 1
 VDDD vddd_source 0 {vddd}
@@ -33,7 +35,7 @@ RINN inn_source inn 25
 
 VCLK clk_source 0 pwl(0 0 50n 0 50.1n {vddd} 100n {vddd} 100.1n 0 150n 0 150.1n {vddd}
 + 200n {vddd} 200.1n 0 250n 0 250.1n {vddd} 300n {vddd} 300.1n 0 350n 0 350.1n {vddd}
-+ 1.4u {vddd} 1.4001u 0)
++ 21.4u {vddd} 21.4001u 0)
 RCLK clk_source clk 50
 VPD pd 0 pwl(0 0 370n 0 370.1n {vddd})
 
@@ -42,15 +44,15 @@ XDUT inp inn vrefp vrefn vcm clk pd d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dv vdda vssa v
 * KLU keeps the run within its CPU budget
 .option klu
 
-.tran 1n 2.4u 0 20n
+.tran 1n 41.4u 0 100n
 
 .control
 set num_threads=1
 save i(vdda) i(vddd) i(vrefp) i(vrefn)
 run
 let supply = -i(vdda) - i(vddd) + abs(i(vrefp)) + abs(i(vrefn))
-meas tran clock_high avg supply from=1.2u to=1.4u
-meas tran clock_low avg supply from=2.2u to=2.4u
+meas tran clock_high avg supply from=21.2u to=21.4u
+meas tran clock_low avg supply from=41.2u to=41.4u
 echo "$&clock_high $&clock_low" > powerdown.txt
 .endc
 .end

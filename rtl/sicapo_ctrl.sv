@@ -30,60 +30,58 @@ module sicapo_ctrl (
     // Stages 1, 3, 5 and 7 decide while clk is low and stages 2, 4, 6 and 8
     // while it is high, so each group is captured on the edge that ends its
     // decision phase.
-    logic [5:0] s1;
-    logic [1:0] s3, s5, s7;
-    logic [1:0] s2, s4, s6;
-    logic [2:0] s8;
+    logic [5:0] captured1;
+    logic [1:0] captured3, captured5, captured7;
+    logic [1:0] captured2, captured4, captured6;
+    logic [2:0] captured8;
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
-            s1 <= '0;
-            s3 <= '0;
-            s5 <= '0;
-            s7 <= '0;
+            captured1 <= '0;
+            captured3 <= '0;
+            captured5 <= '0;
+            captured7 <= '0;
         end else begin
-            s1 <= stage1;
-            s3 <= stage3;
-            s5 <= stage5;
-            s7 <= stage7;
+            captured1 <= stage1;
+            captured3 <= stage3;
+            captured5 <= stage5;
+            captured7 <= stage7;
         end
 
     always_ff @(negedge clk or posedge reset)
         if (reset) begin
-            s2 <= '0;
-            s4 <= '0;
-            s6 <= '0;
-            s8 <= '0;
+            captured2 <= '0;
+            captured4 <= '0;
+            captured6 <= '0;
+            captured8 <= '0;
         end else begin
-            s2 <= stage2;
-            s4 <= stage4;
-            s6 <= stage6;
-            s8 <= stage8;
+            captured2 <= stage2;
+            captured4 <= stage4;
+            captured6 <= stage6;
+            captured8 <= stage8;
         end
 
     // alignment to the sample whose last digit has just been captured
-    logic [5:0] d1_a, d1_b, d1_c;
-    logic [1:0] d2_a, d2_b, d2_c;
-    logic [1:0] d3_a, d3_b;
-    logic [1:0] d4_a, d4_b;
-    logic [1:0] d5_a;
-    logic [1:0] d6_a;
+    logic [2:0][5:0] delayed1;
+    logic [2:0][1:0] delayed2;
+    logic [1:0][1:0] delayed3, delayed4;
+    logic [1:0] delayed5, delayed6;
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
-            {d1_a, d1_b, d1_c} <= '0;
-            {d2_a, d2_b, d2_c} <= '0;
-            {d3_a, d3_b} <= '0;
-            {d4_a, d4_b} <= '0;
-            d5_a <= '0;
-            d6_a <= '0;
+            delayed1 <= '0;
+            delayed2 <= '0;
+            delayed3 <= '0;
+            delayed4 <= '0;
+            delayed5 <= '0;
+            delayed6 <= '0;
         end else begin
-            {d1_c, d1_b, d1_a} <= {d1_b, d1_a, s1};
-            {d2_c, d2_b, d2_a} <= {d2_b, d2_a, s2};
-            {d3_b, d3_a} <= {d3_a, s3};
-            {d4_b, d4_a} <= {d4_a, s4};
-            d5_a <= s5;
-            d6_a <= s6;
+            delayed1 <= {delayed1[1:0], captured1};
+            delayed2 <= {delayed2[1:0], captured2};
+            delayed3 <= {delayed3[0], captured3};
+            delayed4 <= {delayed4[0], captured4};
+            delayed5 <= captured5;
+            delayed6 <= captured6;
         end
 
     // redundant-digit correction
@@ -96,14 +94,14 @@ module sicapo_ctrl (
 
     logic [9:0] sum;
 
-    assign sum = 10'(ones(d1_c)) * 10'd128
-               + 10'(ones({4'b0, d2_c})) * 10'd64
-               + 10'(ones({4'b0, d3_b})) * 10'd32
-               + 10'(ones({4'b0, d4_b})) * 10'd16
-               + 10'(ones({4'b0, d5_a})) * 10'd8
-               + 10'(ones({4'b0, d6_a})) * 10'd4
-               + 10'(ones({4'b0, s7})) * 10'd2
-               + 10'(ones({3'b0, s8}));
+    assign sum = 10'(ones(delayed1[2])) * 10'd128
+               + 10'(ones({4'b0, delayed2[2]})) * 10'd64
+               + 10'(ones({4'b0, delayed3[1]})) * 10'd32
+               + 10'(ones({4'b0, delayed4[1]})) * 10'd16
+               + 10'(ones({4'b0, delayed5})) * 10'd8
+               + 10'(ones({4'b0, delayed6})) * 10'd4
+               + 10'(ones({4'b0, captured7})) * 10'd2
+               + 10'(ones({3'b0, captured8}));
 
     always_ff @(posedge clk or posedge reset)
         if (reset)
