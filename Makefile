@@ -4,10 +4,12 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 LEAVES := boot_switch comparator ota_front ota_stage bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/sicapo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+SAMPLES ?= 3
 PYTHON ?= python3
 
-.PHONY: all netlists logic converter bench test signoff clean
+.PHONY: all netlists logic converter bench mc test signoff clean
 
 all: netlists logic build/stdcells.spice build/residue_input.spice
 
@@ -57,11 +59,17 @@ converter: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+mc: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG)
+# Every configuration runs whole, side by side: make -j2 -O signoff
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: all
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

@@ -18,8 +18,7 @@ READ_DELAY = 4.75 * PERIOD
 BITS = [f"d{i}" for i in range(9, -1, -1)]
 
 
-def measure_converter():
-    path = os.path.join(measure.run_folder(), "converter.dat")
+def report(path, sampling_delay):
     time, data = measure.read_columns(path, ["inp", "inn", "ph1e"] + BITS)
 
     edges = measure.falling_edges(time, data["ph1e"])
@@ -29,7 +28,8 @@ def measure_converter():
     if instants[-1] + READ_DELAY > time[-1]:
         raise measure.MeasureError("the run ends before the last code is out")
 
-    inputs = np.interp(instants, time, data["inp"] - data["inn"])
+    # the input where the MDAC isolates its sample, after the early phase's edge
+    inputs = np.interp(instants + sampling_delay, time, data["inp"] - data["inn"])
     codes = measure.codes_at(time, [data[bit] for bit in BITS], instants + READ_DELAY)
 
     for instant, value, code in zip(instants, inputs, codes):
@@ -40,7 +40,3 @@ def measure_converter():
     measure.print_figure("gain_error_pct", 100 * (gain / nominal_gain - 1))
     measure.print_figure("code_error_lsb", measure.code_error_lsb(inputs, codes))
     measure.print_figure("sndr_db", measure.sndr_db(codes, CYCLES))
-
-
-if __name__ == "__main__":
-    measure.main(measure_converter)
