@@ -1,0 +1,8 @@
+include = "tests/cases/results/limits.toml"
+
+[[spec]]
+name = "skew"
+figure = "sampling.skew_mv"
+min = -20
+max = 20
+unit = "mV"

@@ -1,0 +1,57 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import results_table
+
+CASES = "tests/cases/results"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def lines_of(text):
+    return {line.split(" | ")[0].strip("| "): line for line in text.splitlines() if line.startswith("| ")}
+
+
+def test_rows_come_in_file_order_with_the_included_ones_first():
+    rows, corners = results_table.rows_and_corners(f"{CASES}/project.toml")
+    assert [row["name"] for row in rows] == ["gain", "error", "skew"]
+    assert corners == ["tt", "ss_cold"]
+
+
+def test_a_row_missed_at_either_corner_says_where():
+    lines = lines_of(results_table.table(f"{CASES}/project.toml", f"{CASES}/values.csv"))
+    assert lines["gain"].endswith("| schematic | missed at ss_cold |")
+    assert lines["error"].endswith("| extracted | missed at tt |")
+    assert "| 84.9 | 71.5 |" in lines["gain"]
+
+
+def test_a_row_with_both_bounds_is_met_inside_them():
+    lines = lines_of(results_table.table(f"{CASES}/project.toml", f"{CASES}/values.csv"))
+    assert "at least -20 and at most 20" in lines["skew"]
+    assert lines["skew"].endswith("| met |")
+
+
+def test_a_garbled_value_fails():
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(f"{CASES}/garbled.csv")
+
+
+def test_a_missing_file_fails():
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(f"{CASES}/absent.csv")
+
+
+def test_the_markers_must_be_there_once():
+    begin, end = results_table.BEGIN, results_table.END
+    assert results_table.replace_between_markers(f"a\n{begin}\nold\n{end}\nb", "new") == f"a\n{begin}\nnew\n{end}\nb"
+    with pytest.raises(results_table.TableError):
+        results_table.replace_between_markers("no markers", "new")
+    with pytest.raises(results_table.TableError):
+        results_table.replace_between_markers(f"{begin}{end}{begin}{end}", "new")
