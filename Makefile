@@ -1,4 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LEAVES := boot_switch comparator ota_front ota_stage bias
@@ -7,9 +9,9 @@ CONFIG := signoff/sicapo.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists logic converter bench test signoff clean
+.PHONY: all netlists logic layout plots converter bench test signoff clean
 
-all: netlists logic build/stdcells.spice build/residue_input.spice
+all: netlists logic build/stdcells.spice build/residue_input.spice build/core_residue_input.spice
 
 netlists: $(NETLISTS)
 
@@ -18,6 +20,31 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# The LVS netlist of ota_front leaves out its estimated wire loads.
+build/netlist/ota_front_lvs.spice: xschem/ota_front.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt ota_front ' $@ || { echo "no subcircuit ota_front in $@"; rm -f $@; exit 1; }
+
+build/lvs/front_core.spice: spice/front_core.spice spice/dac_switch.spice build/netlist/ota_front_lvs.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+layout: build/layout/front_core.gds
+
+build/layout/front_core.gds: layout/front_core.tcl build/lvs/front_core.spice
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/front_core.tcl > build/layout/front_core.log 2>&1 \
+	  || { tail -20 build/layout/front_core.log; exit 1; }
+	@grep -q '^front_core:' build/layout/front_core.log || { tail -20 build/layout/front_core.log; exit 1; }
+	@grep '^front_core:' build/layout/front_core.log
+
+plots: doc/front_core_layout.png
+
+doc/front_core_layout.png: scripts/layout_plot.py build/layout/front_core.gds
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/front_core.gds $@
 
 build/stdcells.spice:
 	@mkdir -p $(@D)

@@ -1,7 +1,8 @@
-* stage-1 MDAC core: eight 250 fF units a side, flip-around gain of 4
+* stage-1 MDAC core: four 250 fF units a side, flip-around gain of 4
 * The bottom plates are driven by the bootstrapped switches of front_mdac while phase 1
 * samples, and by the DAC while phase 2 amplifies. Comparator k of the flash sits at
 * threshold (2k - 7) x 0.1 V.
+* The core is drawn by layout/front_core.tcl, and its wiring comes from extraction.
 
 .subckt front_core BFP B1P B2P B3P BFN B1N B2N B3N OUTP OUTN VREFP VREFN VCM IBIAS
 + PH1 PH1B PH1E PH2 PH2B
@@ -47,22 +48,5 @@ XMRP OUTP PH1B OUTN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 
 
 * op-amp, inverting from each input to the output of its own side
 XOTA SP SN OUTP OUTN VCM IBIAS PH2 PH1 PRE PD VDD VSS ota_front
-
-* estimated wiring until the core is drawn
-* Each summing node takes the plan's 0.3 pF of wiring and junctions, less the 15 fF of
-* junction that the top-plate switch already carries. Each bottom plate takes its 11.3 um
-* square of metal 3 over the substrate and a share of the wire to its switches.
-CWSP SP VSS 285f
-CWSN SN VSS 285f
-CWOP OUTP VSS 80f
-CWON OUTN VSS 80f
-CWBFP BFP VSS 15f
-CWB1P B1P VSS 15f
-CWB2P B2P VSS 15f
-CWB3P B3P VSS 15f
-CWBFN BFN VSS 15f
-CWB1N B1N VSS 15f
-CWB2N B2N VSS 15f
-CWB3N B3N VSS 15f
 
 .ends front_core

@@ -1,0 +1,843 @@
+# Device sizes and connections are read from the LVS netlist, so a size is
+# changed in the schematic only. This script sets the placement, the number of
+# units each device is split into, and the straight wires between them.
+
+set netlist_path build/lvs/front_core.spice
+set output_path build/layout/front_core.gds
+if {[info exists env(FRONT_CORE_NETLIST)]} {set netlist_path $env(FRONT_CORE_NETLIST)}
+if {[info exists env(FRONT_CORE_GDS)]} {set output_path $env(FRONT_CORE_GDS)}
+
+# n-row and p-row, each from its outer left end to the centre line; the right
+# half of each row is the mirror of its left half
+set nrow_shared_left {
+    XOTA.XMbias XOTA.XMpmos_mirror XOTA.XMpbooster_reference XOTA.XMpbooster_cmfb_tail
+    XOTA.XRpbooster_reference XOTA.XMpd_ibias XOTA.XMpd_nbooster_load XOTA.XMpd_inverter_n
+}
+set nrow_shared_right {
+    XOTA.XRnbooster_reference XOTA.XMpreset_control XOTA.Rcmfb_link XOTA.XMpha_inverter_n XMRN
+}
+set nrow_half {
+    XDAC1.XMN2 XDAC1.XMN3 XDAC2.XMN2 XDAC2.XMN3 XDAC3.XMN2 XDAC3.XMN3 XMFPN
+    XOTA.XMpreset_out_p XOTA.XMamplify_nmos_p XOTA.XMamplify_control_p XOTA.XMreset_out_p
+    XOTA.XMreset_control_p XOTA.XMpreset_sample_out_p XOTA.XMpreset_sample_control_p
+    XOTA.XMpd_gn_p XOTA.Rnbooster_link_p XOTA.Rpbooster_link_p XOTA.XMnbooster_load_p
+    XOTA.XMnbooster_fixed_p XOTA.XMnbooster_diode_a XOTA.XMpbooster_input_p
+    XOTA.XMpbooster_load_p XOTA.XMpbooster_sense_p XOTA.XMpbooster_reference_a
+    XOTA.XMpbooster_tail XOTA.XMncascode_p
+}
+# the input pair as ABBA ABBA ABBA, the other pairs as ABBA
+set nrow_centre {
+    XOTA.XMbottom_p XOTA.XMbottom_n XMTP XMTP XMTP XMTP XMTP XOTA.XMtail
+    XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
+    XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
+    XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
+    XOTA.XMtail XMTN XMTN XMTN XMTN XMTN XOTA.XMbottom_n XOTA.XMbottom_p
+}
+set prow_shared_left {
+    XOTA.XMpmos_bias XOTA.XMnbooster_reference XOTA.XMnbooster_tail XOTA.XMnbooster_cmfb_tail
+    XOTA.XMpd_vbp XOTA.XMpd_inverter_p
+}
+set prow_shared_right {
+    XOTA.XMpbooster_cascode_bias XOTA.XMpd_pbooster_control XOTA.XMpd_pbooster_cascode
+    XOTA.XMpha_inverter_p XMRP
+}
+set prow_half {
+    XDAC1.XMP1 XDAC1.XMP3 XDAC2.XMP1 XDAC2.XMP3 XDAC3.XMP1 XDAC3.XMP3 XMFPP
+    XOTA.XMamplify_pmos_p XOTA.XMpd_gp_p XOTA.XCnbooster_comp_p XOTA.XCpbooster_comp_p
+    XOTA.XMnbooster_input_p XOTA.XMnbooster_sense_p XOTA.XMnbooster_reference_a
+    XOTA.XMpbooster_top_p XOTA.XMpbooster_control_p XOTA.XMpbooster_fold_p
+    XOTA.XMpbooster_diode_a XOTA.XMpcascode_p
+}
+# GAP keeps the centre of the p-row free for the capacitor array's wires
+set prow_centre {
+    XOTA.XMsource_p XOTA.XMsource_n XOTA.XCsample_p XOTA.XCcmfb_p GAP
+    XOTA.XCcmfb_n XOTA.XCsample_n XOTA.XMsource_n XOTA.XMsource_p
+}
+set gap_width 21.0
+
+# fingers of each unit where a unit has more than one
+array set unit_fingers {
+    XOTA.XMtail 6 XOTA.XMsource_p 18 XOTA.XMsource_n 18 XOTA.XMbottom_p 4 XOTA.XMbottom_n 4
+    XOTA.XMpcascode_p 8 XOTA.XMpcascode_n 8 XOTA.XMncascode_p 3 XOTA.XMncascode_n 3
+    XOTA.XMpmos_bias 3 XOTA.XMpbooster_top_p 3 XOTA.XMpbooster_top_n 3
+    XOTA.XMnbooster_tail 3 XOTA.XMnbooster_cmfb_tail 3 XOTA.XMnbooster_reference 3
+}
+
+# mirror pairs whose names do not end in _p and _n or _a and _b
+array set mirror_name {
+    XMFPN XMFNN XMFPP XMFNP XMTP XMTN
+    XDAC1.XMN2 XDAC1.XMN1 XDAC1.XMN3 XDAC1.XMN4 XDAC1.XMP1 XDAC1.XMP2 XDAC1.XMP3 XDAC1.XMP4
+    XDAC2.XMN2 XDAC2.XMN1 XDAC2.XMN3 XDAC2.XMN4 XDAC2.XMP1 XDAC2.XMP2 XDAC2.XMP3 XDAC2.XMP4
+    XDAC3.XMN2 XDAC3.XMN1 XDAC3.XMN3 XDAC3.XMN4 XDAC3.XMP1 XDAC3.XMP2 XDAC3.XMP3 XDAC3.XMP4
+}
+
+# capacitor array, rows from the bottom; P and N alternate as a checkerboard, each
+# N unit mirrors its P unit about the centre line, and a ring of dummies surrounds them
+set array_rows {
+    {XC1P XCFN XCFP XC1N}
+    {XC3N XC2P XC2N XC3P}
+}
+
+# wiring pitches in um
+set track_pitch 0.8
+set drop_pitch 1.6
+set slot_left 1.75
+set slot_right 0.95
+
+# units and rectangles
+
+proc i {um} {return [expr {round($um * 200.0)}]}
+proc u {internal} {return [expr {$internal / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc via {kind x y} {
+    set h [expr {$kind eq "via1" ? 0.16 : 0.2}]
+    rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# netlist
+
+proc read_netlist {path} {
+    set file [open $path]
+    set lines {}
+    foreach line [split [read $file] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $file
+    set cells [dict create]
+    set current ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set current [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first "=" $word] < 0} {lappend ports $word}
+            }
+            dict set cells $current ports $ports
+            dict set cells $current elements {}
+        } elseif {$first eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string index $first 0] ne "."} {
+            dict with cells $current {lappend elements $line}
+        }
+    }
+    return $cells
+}
+
+proc parameter {line name default} {
+    if {[regexp -nocase "\\s${name}=(\[0-9.eE+-\]+)(\\s|\$)" $line -> value]} {return $value}
+    return $default
+}
+
+proc flatten {cells cell prefix netmap} {
+    global devices
+    foreach line [dict get $cells $cell elements] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        set kind [string tolower [string index $name 0]]
+        if {$kind ni {x r}} {error "unexpected element in the LVS netlist: $line"}
+        set model ""
+        set nets {}
+        foreach word [lrange $words 1 end] {
+            if {[string first "=" $word] >= 0 || [string first "'" $word] >= 0} break
+            if {[dict exists $cells $word] || [string match sky130_fd_pr__* $word]} {
+                set model $word
+                break
+            }
+            lappend nets $word
+        }
+        set mapped {}
+        foreach net $nets {
+            if {[dict exists $netmap $net]} {
+                lappend mapped [dict get $netmap $net]
+            } else {
+                lappend mapped "$prefix$net"
+            }
+        }
+        if {[dict exists $cells $model]} {
+            set inner [dict create]
+            foreach port [dict get $cells $model ports] net $mapped {dict set inner $port $net}
+            flatten $cells $model "$prefix$name." $inner
+        } else {
+            # xschem writes the multiplier twice, as mult and m
+            set multiplier [parameter $line m [parameter $line mult 1]]
+            dict set devices "$prefix$name" [dict create model $model nets $mapped \
+                w [expr {[parameter $line W 0] * $multiplier}] l [parameter $line L 0] \
+                side_w [parameter $line W 0]]
+        }
+    }
+}
+
+set cells [read_netlist $netlist_path]
+set devices [dict create]
+set top_netmap [dict create]
+foreach port [dict get $cells front_core ports] {dict set top_netmap $port $port}
+flatten $cells front_core "" $top_netmap
+
+proc kind_of {model} {
+    switch -glob $model {
+        *nfet_01v8* {return n}
+        *pfet_01v8* {return p}
+        *cap_mim_m3_1 {return mim}
+        *res_high_po* {return poly}
+        *res_generic_m1 {return metal}
+    }
+    error "no layout rule for model $model"
+}
+
+proc mirror {name} {
+    global mirror_name
+    if {$name eq "GAP"} {return GAP}
+    foreach {a b} [array get mirror_name] {
+        if {$name eq $a} {return $b}
+        if {$name eq $b} {return $a}
+    }
+    if {[regexp {^(.*)_([pnab])$} $name -> stem end]} {
+        set other [dict get {p n n p a b b a} $end]
+        return "${stem}_$other"
+    }
+    return $name
+}
+
+# full row sequences, each unit with the side it faces
+
+proc row_sequence {left half centre right} {
+    set sequence {}
+    foreach name $left {lappend sequence [list $name 1]}
+    foreach name $half {lappend sequence [list $name 1]}
+    set count [llength $centre]
+    set index 0
+    foreach name $centre {
+        lappend sequence [list $name [expr {$index < $count / 2 ? 1 : -1}]]
+        incr index
+    }
+    foreach name [lreverse $half] {lappend sequence [list [mirror $name] -1]}
+    foreach name $right {lappend sequence [list $name -1]}
+    return $sequence
+}
+
+set nrow [row_sequence $nrow_shared_left $nrow_half $nrow_centre $nrow_shared_right]
+set prow [row_sequence $prow_shared_left $prow_half $prow_centre $prow_shared_right]
+
+# every device is drawn, and each unit gets an equal share of its width
+array set unit_count {}
+foreach entry [concat $nrow $prow] {
+    set name [lindex $entry 0]
+    if {$name eq "GAP"} continue
+    if {![dict exists $devices $name]} {error "placed device $name is not in the netlist"}
+    incr unit_count($name)
+}
+foreach name [dict keys $devices] {
+    if {[string match XC?? $name]} continue
+    if {![info exists unit_count($name)]} {error "device $name is not placed"}
+}
+
+# device generation; every cell is made at the origin and moved into place
+
+load front_core -force
+snap internal
+
+proc abutment {instance} {
+    set values [instance list abutment $instance]
+    return [lmap value $values {u $value}]
+}
+
+proc bounds {instance} {
+    select clear
+    select cell $instance
+    set values [box values]
+    select clear
+    return [lmap value $values {u $value}]
+}
+
+proc move_instance {instance dx dy} {
+    select clear
+    select cell $instance
+    set bbox [box values]
+    move to [expr {[lindex $bbox 0] + [i $dx]}] [expr {[lindex $bbox 1] + [i $dy]}]
+    select clear
+}
+
+set instance_count 0
+proc make_device {name row side} {
+    global devices unit_count unit_fingers instance_count unit_info
+    set device [dict get $devices $name]
+    set model [dict get $device model]
+    set kind [kind_of $model]
+    set instance "D[incr instance_count]"
+    box values 0 0 0 0
+    set fingers 1
+    set finger_w 0
+    switch $kind {
+        n - p {
+            if {$kind ne $row} {error "$name is placed in the $row-row"}
+            if {[info exists unit_fingers($name)]} {set fingers $unit_fingers($name)}
+            set l [dict get $device l]
+            if {$fingers > 1 && $l < 0.26} {error "$name: fingers shorter than 0.26 um alternate their gate contacts"}
+            set finger_w [expr {double([dict get $device w]) / $unit_count($name) / $fingers}]
+            if {abs($finger_w * 200 - round($finger_w * 200)) > 1e-6} {error "$name: finger width $finger_w is off the grid"}
+            if {$row eq "n"} {
+                set contacts {topc 0 botc 1 viagb 100}
+            } else {
+                set contacts {topc 1 botc 0 viagt 100}
+            }
+            magic::gencell sky130::$model $instance w $finger_w l $l nf $fingers {*}$contacts
+        }
+        mim {
+            if {$row ne "p"} {error "$name: capacitors sit in the p-row"}
+            magic::gencell sky130::$model $instance w [dict get $device side_w] l [dict get $device l]
+            if {$side < 0} {
+                select cell $instance
+                sideways
+                select clear
+            }
+        }
+        poly {
+            magic::gencell sky130::$model $instance l [dict get $device l] viagb 100
+        }
+        metal {
+            magic::gencell sky130::$model $instance w [dict get $device side_w] l [dict get $device l]
+        }
+    }
+    set unit_info($instance) [dict create name $name kind $kind fingers $fingers finger_w $finger_w side $side]
+    return $instance
+}
+
+# terminal exits: net, point, the layer at the point, and the row's direction
+set exits {}
+proc add_exit {net x y layer dir} {
+    global exits
+    lappend exits [list $net $x $y $layer $dir]
+}
+
+# risers leave each unit beside it: gate farthest out, then source, drain on the other side
+proc riser_columns {x1 x2 side} {
+    set near [expr {$side > 0 ? $x1 : $x2}]
+    set far [expr {$side > 0 ? $x2 : $x1}]
+    return [list [expr {$near - $side * 1.35}] [expr {$near - $side * 0.55}] [expr {$far + $side * 0.55}]]
+}
+
+# A MOS unit: stripes at (k - nf/2)(L + 0.29) from its centre; the even ones (A)
+# are strapped on metal2 and the odd ones (B) on metal1, and the gates on metal1
+# on the side away from the channel.
+proc route_mos {instance} {
+    global devices unit_info
+    set name [dict get $unit_info($instance) name]
+    set fingers [dict get $unit_info($instance) fingers]
+    set finger_w [dict get $unit_info($instance) finger_w]
+    set side [dict get $unit_info($instance) side]
+    set row [dict get $unit_info($instance) kind]
+    lassign [dict get $devices $name nets] drain gate source bulk
+    set expected [expr {$row eq "n" ? "VSS" : "VDD"}]
+    if {$bulk ne $expected} {error "$name: bulk on $bulk, the row ties $expected"}
+    set l [dict get $devices $name l]
+    lassign [abutment $instance] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set pitch [expr {$l + 0.29}]
+    # the diffusion sits off the ring's centre, away from its gate contacts
+    if {$row eq "n"} {
+        set dir 1
+        set inner $y2
+        set gate_y [expr {$yc + 0.155 - $finger_w / 2.0 - 0.275}]
+    } else {
+        set dir -1
+        set inner $y1
+        set gate_y [expr {$yc - 0.18 + $finger_w / 2.0 + 0.32}]
+    }
+    set ya [expr {$inner + $dir * 0.7}]
+    set yb [expr {$inner + $dir * 1.4}]
+    lassign [riser_columns $x1 $x2 $side] xg xa xb
+    set stripes_a {}
+    set stripes_b {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$xc + $side * ($k - $fingers / 2.0) * $pitch}]
+        if {$k % 2 == 0} {lappend stripes_a $x} else {lappend stripes_b $x}
+    }
+
+    # source stripes
+    foreach x $stripes_a {
+        vwire m1 $x $yc $ya 0.23
+        via via1 $x $ya
+    }
+    hwire m2 $xa [lindex $stripes_a end] $ya 0.32
+
+    # drain stripes
+    foreach x $stripes_b {vwire m1 $x $yc $yb 0.23}
+    hwire m1 $xb [lindex $stripes_b 0] $yb 0.23
+
+    # gates
+    set last [expr {$xc + $side * ($fingers - 1) / 2.0 * $pitch}]
+    hwire m1 $xg $last $gate_y 0.23
+
+    add_exit $source $xa $ya m2 $dir
+    add_exit $drain $xb $yb m1 $dir
+    add_exit $gate $xg $gate_y m1 $dir
+}
+
+# poly resistor in the n-row: upper terminal like a drain, lower one like a gate
+proc route_poly {instance} {
+    global devices unit_info
+    set name [dict get $unit_info($instance) name]
+    set side [dict get $unit_info($instance) side]
+    lassign [dict get $devices $name nets] upper lower bulk
+    if {$bulk ne "VSS"} {error "$name: body on $bulk"}
+    lassign [abutment $instance] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set reach [expr {($y2 - $y1) / 2.0 - 1.6}]
+    lassign [riser_columns $x1 $x2 $side] xg xa xb
+    set yb [expr {$y2 + 1.4}]
+    vwire m1 $xc [expr {$yc + $reach}] $yb 0.23
+    hwire m1 $xc $xb $yb 0.23
+    hwire m1 $xg $xc [expr {$yc - $reach}] 0.23
+    add_exit $upper $xb $yb m1 1
+    add_exit $lower $xg [expr {$yc - $reach}] m1 1
+}
+
+# metal resistor in the n-row: upper end like a drain, lower end like a gate
+proc route_metal {instance} {
+    global devices unit_info
+    set name [dict get $unit_info($instance) name]
+    set side [dict get $unit_info($instance) side]
+    lassign [dict get $devices $name nets] upper lower
+    lassign [abutment $instance] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    lassign [riser_columns $x1 $x2 $side] xg xa xb
+    set yb [expr {$y2 + 1.4}]
+    set near [expr {$side > 0 ? $x1 : $x2}]
+    vwire m1 $xc [expr {$y2 - 0.14}] $yb 0.23
+    hwire m1 $xc $xb $yb 0.23
+    hwire m1 $xg $near [expr {$y1 + 0.14}] 0.23
+    add_exit $upper $xb $yb m1 1
+    add_exit $lower $xg [expr {$y1 + 0.14}] m1 1
+}
+
+# MIM unit: the top plate is metal4 over the capacitor, the bottom plate reaches
+# metal4 in a strip on the contact side, which faces away from the centre line
+proc mim_plates {instance} {
+    global unit_info
+    set side [dict get $unit_info($instance) side]
+    lassign [bounds $instance] x1 y1 x2 y2
+    if {$side > 0} {
+        set top_x [expr {($x1 + 0.2 + $x2 - 1.66) / 2.0}]
+        set bottom_x [expr {$x2 - 0.26}]
+    } else {
+        set top_x [expr {($x1 + 1.66 + $x2 - 0.2) / 2.0}]
+        set bottom_x [expr {$x1 + 0.26}]
+    }
+    return [list $x1 $y1 $x2 $y2 $top_x $bottom_x]
+}
+
+proc route_mim {instance} {
+    global devices unit_info
+    set name [dict get $unit_info($instance) name]
+    lassign [dict get $devices $name nets] top bottom
+    lassign [mim_plates $instance] x1 y1 x2 y2 top_x bottom_x
+    vwire m4 $top_x [expr {$y1 + 1.0}] [expr {$y1 - 0.7}] 0.4
+    vwire m4 $bottom_x [expr {$y1 + 1.0}] [expr {$y1 - 0.7}] 0.4
+    add_exit $top $top_x [expr {$y1 - 0.7}] m4 -1
+    add_exit $bottom $bottom_x [expr {$y1 - 0.7}] m4 -1
+}
+
+proc route_device {instance} {
+    global unit_info
+    switch [dict get $unit_info($instance) kind] {
+        n - p {route_mos $instance}
+        poly {route_poly $instance}
+        metal {route_metal $instance}
+        mim {route_mim $instance}
+    }
+}
+
+# place a row from x = 0 with every ring's outer line on the rail
+proc place_row {sequence row rail first last} {
+    global gap_width slot_left slot_right unit_info
+    set placed {}
+    set x 0.0
+    set index 0
+    foreach entry $sequence {
+        lassign $entry name side
+        if {$index == $first} {set centre_start $x}
+        incr index
+        if {$name eq "GAP"} {
+            set x [expr {$x + $gap_width}]
+            if {$index - 1 == $last} {set centre_end $x}
+            continue
+        }
+        set instance [make_device $name $row $side]
+        set kind [dict get $unit_info($instance) kind]
+        if {$kind eq "mim"} {
+            lassign [bounds $instance] bx1 by1 bx2 by2
+        } else {
+            lassign [abutment $instance] bx1 by1 bx2 by2
+        }
+        set left [expr {$side > 0 ? $slot_left : $slot_right}]
+        set right [expr {$side > 0 ? $slot_right : $slot_left}]
+        if {$row eq "n"} {
+            set dy [expr {($kind eq "metal" ? $rail + 0.6 : $rail) - $by1}]
+        } else {
+            set dy [expr {$rail - $by2}]
+        }
+        move_instance $instance [expr {$x + $left - $bx1}] $dy
+        lappend placed $instance
+        set x [expr {$x + $left + $bx2 - $bx1 + $right}]
+        if {$index - 1 == $last} {set centre_end $x}
+    }
+    return [list $placed $x [expr {($centre_start + $centre_end) / 2.0}]]
+}
+
+# the row's mirror line goes to x = 0
+proc centre_row {placed centre} {
+    foreach instance $placed {move_instance $instance [expr {-$centre}] 0}
+}
+
+proc centre_span {left half centre} {
+    set first [expr {[llength $left] + [llength $half]}]
+    return [list $first [expr {$first + [llength $centre] - 1}]]
+}
+
+# n-row: rail at y = 0, channel above it
+
+lassign [place_row $nrow n 0.0 {*}[centre_span $nrow_shared_left $nrow_half $nrow_centre]] nplaced nlength ncentre
+centre_row $nplaced $ncentre
+foreach instance $nplaced {route_device $instance}
+set nrail_left [expr {-$ncentre - 0.6}]
+set nrail_right [expr {$nlength - $ncentre + 0.6}]
+hwire m1 $nrail_left $nrail_right 0.0 0.23
+foreach x [list $nrail_left $nrail_right] {add_exit VSS $x 0.0 m1 1}
+
+# p-row: placed high and moved down once the channel is known
+
+set prail 1000.0
+lassign [place_row $prow p $prail {*}[centre_span $prow_shared_left $prow_half $prow_centre]] pplaced plength pcentre
+centre_row $pplaced $pcentre
+foreach instance $pplaced {route_device $instance}
+set prail_left [expr {-$pcentre - 0.6}]
+set prail_right [expr {$plength - $pcentre + 0.6}]
+hwire m1 $prail_left $prail_right $prail 0.23
+foreach x [list $prail_left $prail_right] {add_exit VDD $x $prail m1 -1}
+set pbottom $prail
+foreach instance $pplaced {
+    lassign [bounds $instance] x1 y1 x2 y2
+    set pbottom [expr {min($pbottom, $y1)}]
+}
+rect nwell [expr {$prail_left - 0.6}] [expr {$pbottom - 0.4}] [expr {$prail_right + 0.6}] [expr {$prail + 0.6}]
+
+# capacitor array wires come down through the gap, in mirrored order
+set drop_nets {SP B3P B2P B1P BFP VSS BFN B1N B2N B3N SN}
+set drop_x {}
+set index 0
+foreach net $drop_nets {
+    set x [expr {($index - ([llength $drop_nets] - 1) / 2.0) * $drop_pitch}]
+    lappend drop_x $x
+    add_exit $net $x [expr {$prail + 2.0}] m4 -1
+    incr index
+}
+
+# channel tracks; a mirrored pair of nets shares a track where the two do not overlap
+
+array set span {}
+foreach exit $exits {
+    lassign $exit net x
+    if {[info exists span($net)]} {
+        lassign $span($net) low high
+        set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($net) [list $x $x]
+    }
+}
+
+proc overlaps {a b} {
+    lassign $a a1 a2
+    lassign $b b1 b2
+    return [expr {$a1 < $b2 + 1.4 && $b1 < $a2 + 1.4}]
+}
+
+array set track_of {}
+set tracks {}
+foreach net [lsort [array names span]] {
+    if {[info exists track_of($net)]} continue
+    set group [list $net]
+    lassign $span($net) low high
+    foreach other [lsort [array names span]] {
+        if {$other eq $net || [info exists track_of($other)]} continue
+        lassign $span($other) olow ohigh
+        if {abs($olow + $high) < 0.01 && abs($ohigh + $low) < 0.01 && ![overlaps $span($net) $span($other)]} {
+            lappend group $other
+            break
+        }
+    }
+    set chosen -1
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        set free 1
+        foreach used [lindex $tracks $k] {
+            foreach member $group {
+                if {[overlaps $used $span($member)]} {set free 0}
+            }
+        }
+        if {$free} {set chosen $k; break}
+    }
+    if {$chosen < 0} {
+        lappend tracks {}
+        set chosen [expr {[llength $tracks] - 1}]
+    }
+    foreach member $group {
+        set track_of($member) $chosen
+        lset tracks $chosen [concat [lindex $tracks $chosen] [list $span($member)]]
+    }
+}
+
+set channel_bottom 0.0
+foreach exit $exits {
+    lassign $exit net x y layer dir
+    if {$dir > 0} {set channel_bottom [expr {max($channel_bottom, $y + 1.2)}]}
+}
+set channel_top [expr {$channel_bottom + ([llength $tracks] - 1) * $track_pitch}]
+proc track_y {net} {
+    global channel_bottom track_pitch track_of
+    return [expr {$channel_bottom + $track_of($net) * $track_pitch}]
+}
+
+# move the p-row down onto the channel
+set plowest $prail
+foreach exit $exits {
+    lassign $exit net x y layer dir
+    if {$dir < 0} {
+        set drop [expr {$layer eq "m1" ? 1.2 : ($layer eq "m2" ? 0.6 : 0.0)}]
+        set plowest [expr {min($plowest, $y - $drop)}]
+    }
+}
+set pshift [expr {$channel_top + 1.2 - $plowest}]
+box values [i -2000] [i [expr {$channel_top + 100.0}]] [i 2000] [i 3000]
+set before [abutment [lindex $pplaced 0]]
+select area
+move s [i [expr {-$pshift}]]
+select clear
+# subcells are not always taken by an area selection
+if {[abutment [lindex $pplaced 0]] eq $before} {
+    foreach instance $pplaced {move_instance $instance 0 $pshift}
+}
+set moved {}
+foreach exit $exits {
+    lassign $exit net x y layer dir
+    if {$dir < 0} {set y [expr {$y + $pshift}]}
+    lappend moved [list $net $x $y $layer $dir]
+}
+set exits $moved
+set prail [expr {$prail + $pshift}]
+
+# risers and tracks
+
+foreach exit $exits {
+    lassign $exit net x y layer dir
+    set ty [track_y $net]
+    if {$dir > 0} {
+        if {$layer eq "m1"} {via via1 $x $y}
+        vwire m2 $x $y $ty 0.32
+        via via2 $x $ty
+    } else {
+        switch $layer {
+            m1 {
+                via via1 $x $y
+                vwire m2 $x $y [expr {$y - 0.6}] 0.32
+                via via2 $x [expr {$y - 0.6}]
+                vwire m3 $x [expr {$y - 0.6}] [expr {$y - 1.2}] 0.4
+                via via3 $x [expr {$y - 1.2}]
+                set y [expr {$y - 1.2}]
+            }
+            m2 {
+                via via2 $x $y
+                vwire m3 $x $y [expr {$y - 0.6}] 0.4
+                via via3 $x [expr {$y - 0.6}]
+                set y [expr {$y - 0.6}]
+            }
+        }
+        vwire m4 $x $y $ty 0.4
+        via via3 $x $ty
+    }
+}
+# a track is at least long enough for metal3's minimum area
+foreach net [array names span] {
+    lassign $span($net) low high
+    hwire m3 $low [expr {max($high, $low + 0.5)}] [track_y $net] 0.4
+}
+
+# capacitor array above the p-row
+
+set unit_w [dict get $devices XCFP side_w]
+set unit_l [dict get $devices XCFP l]
+foreach name {XC1P XC2P XC3P XCFN XC1N XC2N XC3N} {
+    if {[dict get $devices $name side_w] != $unit_w || [dict get $devices $name l] != $unit_l} {
+        error "$name differs from the array's unit"
+    }
+}
+set spine_y [expr {$prail + 2.0}]
+set mini_nets {BFP B1P B2P B3P BFN B1N B2N B3N VSS}
+set mini_pitch 0.9
+proc mini_y {net} {
+    global mini_nets mini_pitch spine_y
+    return [expr {$spine_y + 1.5 + [lsearch $mini_nets $net] * $mini_pitch}]
+}
+set array_bottom [expr {[mini_y VSS] + 1.5}]
+
+set array_height [llength $array_rows]
+set array_width [llength [lindex $array_rows 0]]
+proc array_unit {row column} {
+    global array_rows array_height array_width
+    if {$row < 0 || $row >= $array_height || $column < 0 || $column >= $array_width} {return DUMMY}
+    return [lindex $array_rows $row $column]
+}
+
+# one unit first, for its size
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ARRAY_PROBE w $unit_w l $unit_l
+lassign [bounds ARRAY_PROBE] px1 py1 px2 py2
+select cell ARRAY_PROBE
+delete
+select clear
+set plate_w [expr {$px2 - $px1}]
+set plate_h [expr {$py2 - $py1}]
+set column_pitch [expr {$plate_w + 2.0}]
+set row_pitch [expr {$plate_h + 4.4}]
+
+array set plate {}
+for {set row -1} {$row <= $array_height} {incr row} {
+    for {set column -1} {$column <= $array_width} {incr column} {
+        set side [expr {2 * $column < $array_width ? 1 : -1}]
+        set instance "U[expr {$row + 1}][expr {$column + 1}]"
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance w $unit_w l $unit_l
+        if {$side < 0} {
+            select cell $instance
+            sideways
+            select clear
+        }
+        set x1 [expr {($column - ($array_width - 1) / 2.0) * $column_pitch - $plate_w / 2.0}]
+        set y1 [expr {$array_bottom + ($row + 1) * $row_pitch}]
+        lassign [bounds $instance] bx1 by1 bx2 by2
+        move_instance $instance [expr {$x1 - $bx1}] [expr {$y1 - $by1}]
+        set unit_info($instance) [dict create side $side]
+        lassign [mim_plates $instance] x1 y1 x2 y2 top_x bottom_x
+        set plate($row,$column) [list $x1 $y1 $x2 $y2 $top_x $bottom_x $side]
+    }
+}
+
+# dummies: top plate shorted to the bottom plate, all joined on metal3 and tied to VSS
+for {set row -1} {$row <= $array_height} {incr row} {
+    for {set column -1} {$column <= $array_width} {incr column} {
+        if {[array_unit $row $column] ne "DUMMY"} continue
+        lassign $plate($row,$column) x1 y1 x2 y2 top_x bottom_x side
+        set yc [expr {($y1 + $y2) / 2.0}]
+        if {$side > 0} {
+            rect m4 [expr {$x2 - 1.9}] [expr {$yc - 1.0}] [expr {$x2 - 0.45}] [expr {$yc + 1.0}]
+        } else {
+            rect m4 [expr {$x1 + 0.45}] [expr {$yc - 1.0}] [expr {$x1 + 1.9}] [expr {$yc + 1.0}]
+        }
+        if {$column < $array_width && [array_unit $row [expr {$column + 1}]] eq "DUMMY"} {
+            lassign $plate($row,[expr {$column + 1}]) nx1
+            rect m3 [expr {$x2 - 0.5}] [expr {$yc - 1.0}] [expr {$nx1 + 0.5}] [expr {$yc + 1.0}]
+        }
+        if {$row < $array_height && [array_unit [expr {$row + 1}] $column] eq "DUMMY"} {
+            lassign $plate([expr {$row + 1}],$column) nx1 ny1
+            set xc [expr {($x1 + $x2) / 2.0}]
+            rect m3 [expr {$xc - 1.0}] [expr {$y2 - 0.5}] [expr {$xc + 1.0}] [expr {$ny1 + 0.5}]
+        }
+    }
+}
+lassign $plate(-1,0) x1 y1 x2 y2
+vwire m3 0.0 [expr {($y1 + $y2) / 2.0}] [mini_y VSS] 0.4
+
+# top plates: P units up to an SP strip, N units down to an SN strip, strips to side buses
+lassign $plate(0,-1) left_x1
+lassign $plate(0,$array_width) right_x1 right_y1 right_x2
+set sp_bus [expr {$left_x1 - 1.5}]
+set sn_bus [expr {$right_x2 + 1.5}]
+set sp_top $spine_y
+set sn_top $spine_y
+for {set row 0} {$row < $array_height} {incr row} {
+    for {set column 0} {$column < $array_width} {incr column} {
+        set name [array_unit $row $column]
+        lassign $plate($row,$column) x1 y1 x2 y2 top_x bottom_x side
+        set net [lindex [dict get $devices $name nets] 0]
+        if {$net eq "SP"} {
+            set strip [expr {$y2 + 1.2}]
+            vwire m4 $top_x [expr {$y2 - 1.0}] $strip 0.6
+            hwire m4 $sp_bus $top_x $strip 0.6
+            set sp_top [expr {max($sp_top, $strip)}]
+        } elseif {$net eq "SN"} {
+            set strip [expr {$y1 - 1.2}]
+            vwire m4 $top_x [expr {$y1 + 1.0}] $strip 0.6
+            hwire m4 $top_x $sn_bus $strip 0.6
+            set sn_top [expr {max($sn_top, $strip)}]
+        } else {
+            error "$name: top plate on $net"
+        }
+
+        # bottom plate down on metal2 to its own track below the array
+        set bottom [lindex [dict get $devices $name nets] 1]
+        set tab_x [expr {($x1 + $x2) / 2.0 + $side * (-4.8 + $row * 1.2)}]
+        vwire m3 $tab_x [expr {$y1 + 0.2}] [expr {$y1 - 0.7}] 0.4
+        via via2 $tab_x [expr {$y1 - 0.7}]
+        vwire m2 $tab_x [expr {$y1 - 0.7}] [mini_y $bottom] 0.32
+        via via2 $tab_x [mini_y $bottom]
+        lappend mini_span($bottom) $tab_x
+    }
+}
+set sp_drop [lindex $drop_x [lsearch $drop_nets SP]]
+set sn_drop [lindex $drop_x [lsearch $drop_nets SN]]
+vwire m4 $sp_bus $spine_y $sp_top 0.6
+vwire m4 $sn_bus $spine_y $sn_top 0.6
+hwire m4 $sp_bus $sp_drop $spine_y 0.6
+hwire m4 $sn_drop $sn_bus $spine_y 0.6
+
+# tracks below the array, each up from its drop
+foreach net $mini_nets {
+    set x [lindex $drop_x [lsearch $drop_nets $net]]
+    lappend mini_span($net) $x
+    vwire m4 $x $spine_y [mini_y $net] 0.4
+    via via3 $x [mini_y $net]
+    set xs [lsort -real $mini_span($net)]
+    hwire m3 [lindex $xs 0] [lindex $xs end] [mini_y $net] 0.4
+}
+
+# ports, labelled on their channel tracks in the schematic's order
+
+foreach port [dict get $cells front_core ports] {
+    if {![info exists span($port)]} {error "port $port has no track"}
+    lassign $span($port) low high
+    set x [expr {($low + $high) / 2.0}]
+    set y [track_y $port]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $port c m3
+    port make
+}
+
+select top cell
+puts "front_core: [llength $tracks] tracks, [dict size $devices] devices, bounding box [lmap value [box values] {u $value}] um"
+file mkdir [file dirname $output_path]
+gds write $output_path
+quit -noprompt
