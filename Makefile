@@ -51,6 +51,10 @@ build/stdcells.spice:
 	test -f $(STDCELLS)
 	echo ".include $(STDCELLS)" > $@
 
+build/core_residue_input.spice: scripts/core_residue_levels.py scripts/residue_levels.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/core_residue_levels.py $@
+
 build/residue_input.spice: scripts/residue_levels.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/residue_levels.py $@

@@ -14,24 +14,26 @@ set nrow_shared_left {
     XOTA.XRpbooster_reference XOTA.XMpd_ibias XOTA.XMpd_nbooster_load XOTA.XMpd_inverter_n
 }
 set nrow_shared_right {
-    XOTA.XRnbooster_reference XOTA.XMpreset_control XOTA.Rcmfb_link XOTA.XMpha_inverter_n XMRN
+    XOTA.XRnbooster_reference XOTA.XMpha_inverter_n XMRN
 }
+# the CMFB, folding and cascode nodes keep their devices near the centre, where their
+# wires are short
 set nrow_half {
     XDAC1.XMN2 XDAC1.XMN3 XDAC2.XMN2 XDAC2.XMN3 XDAC3.XMN2 XDAC3.XMN3 XMFPN
-    XOTA.XMpreset_out_p XOTA.XMamplify_nmos_p XOTA.XMamplify_control_p XOTA.XMreset_out_p
-    XOTA.XMreset_control_p XOTA.XMpreset_sample_out_p XOTA.XMpreset_sample_control_p
-    XOTA.XMpd_gn_p XOTA.Rnbooster_link_p XOTA.Rpbooster_link_p XOTA.XMnbooster_load_p
-    XOTA.XMnbooster_fixed_p XOTA.XMnbooster_diode_a XOTA.XMpbooster_input_p
-    XOTA.XMpbooster_load_p XOTA.XMpbooster_sense_p XOTA.XMpbooster_reference_a
-    XOTA.XMpbooster_tail XOTA.XMncascode_p
+    XOTA.Rnbooster_link_p XOTA.Rpbooster_link_p XOTA.XMpd_gn_p XOTA.XMnbooster_load_p
+    XOTA.XMnbooster_fixed_p XOTA.XMnbooster_diode_a XOTA.XMpbooster_load_p
+    XOTA.XMpbooster_reference_a XOTA.XMpbooster_tail XOTA.XMpbooster_input_p
+    XOTA.XMpbooster_sense_p XOTA.XMpreset_out_p XOTA.XMamplify_nmos_p XOTA.XMreset_out_p
+    XOTA.XMpreset_sample_out_p XOTA.XMamplify_control_p XOTA.XMreset_control_p
+    XOTA.XMpreset_sample_control_p XOTA.XMncascode_p
 }
 # the input pair as ABBA ABBA ABBA, the other pairs as ABBA
 set nrow_centre {
-    XOTA.XMbottom_p XOTA.XMbottom_n XMTP XMTP XMTP XMTP XMTP XOTA.XMtail
+    XOTA.XMpreset_control XOTA.XMbottom_p XOTA.XMbottom_n XMTP XMTP XMTP XMTP XMTP XOTA.XMtail
     XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
     XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
     XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
-    XOTA.XMtail XMTN XMTN XMTN XMTN XMTN XOTA.XMbottom_n XOTA.XMbottom_p
+    XOTA.XMtail XMTN XMTN XMTN XMTN XMTN XOTA.XMbottom_n XOTA.XMbottom_p XOTA.Rcmfb_link
 }
 set prow_shared_left {
     XOTA.XMpmos_bias XOTA.XMnbooster_reference XOTA.XMnbooster_tail XOTA.XMnbooster_cmfb_tail
@@ -43,17 +45,17 @@ set prow_shared_right {
 }
 set prow_half {
     XDAC1.XMP1 XDAC1.XMP3 XDAC2.XMP1 XDAC2.XMP3 XDAC3.XMP1 XDAC3.XMP3 XMFPP
-    XOTA.XMamplify_pmos_p XOTA.XMpd_gp_p XOTA.XCnbooster_comp_p XOTA.XCpbooster_comp_p
-    XOTA.XMnbooster_input_p XOTA.XMnbooster_sense_p XOTA.XMnbooster_reference_a
-    XOTA.XMpbooster_top_p XOTA.XMpbooster_control_p XOTA.XMpbooster_fold_p
-    XOTA.XMpbooster_diode_a XOTA.XMpcascode_p
+    XOTA.XMpd_gp_p XOTA.XCnbooster_comp_p XOTA.XCpbooster_comp_p XOTA.XMpbooster_top_p
+    XOTA.XMpbooster_control_p XOTA.XMpbooster_fold_p XOTA.XMpbooster_diode_a
+    XOTA.XMnbooster_reference_a XOTA.XMamplify_pmos_p XOTA.XMnbooster_input_p
+    XOTA.XMnbooster_sense_p XOTA.XMpcascode_p
 }
 # GAP keeps the centre of the p-row free for the capacitor array's wires
 set prow_centre {
     XOTA.XMsource_p XOTA.XMsource_n XOTA.XCsample_p XOTA.XCcmfb_p GAP
     XOTA.XCcmfb_n XOTA.XCsample_n XOTA.XMsource_n XOTA.XMsource_p
 }
-set gap_width 21.0
+set gap_width 24.0
 
 # fingers of each unit where a unit has more than one
 array set unit_fingers {
@@ -78,8 +80,9 @@ set array_rows {
     {XC3N XC2P XC2N XC3P}
 }
 
-# wiring pitches in um
-set track_pitch 0.8
+# wiring pitches in um; the wide track pitch keeps the coupling between neighbouring
+# tracks a few femtofarads, which the floating nodes of the op-amp's CMFB need
+set track_pitch 1.6
 set drop_pitch 1.6
 set slot_left 1.75
 set slot_right 0.95
@@ -547,8 +550,9 @@ foreach instance $pplaced {
 }
 rect nwell [expr {$prail_left - 0.6}] [expr {$pbottom - 0.4}] [expr {$prail_right + 0.6}] [expr {$prail + 0.6}]
 
-# capacitor array wires come down through the gap, in mirrored order
-set drop_nets {SP B3P B2P B1P BFP VSS BFN B1N B2N B3N SN}
+# capacitor array wires come down through the gap, in mirrored order; a grounded wire
+# between each summing node and the bottom plates keeps their coupling off the ratios
+set drop_nets {SP VSS B3P B2P B1P BFP VSS BFN B1N B2N B3N VSS SN}
 set drop_x {}
 set index 0
 foreach net $drop_nets {
@@ -579,8 +583,14 @@ proc overlaps {a b} {
 
 array set track_of {}
 set tracks {}
-foreach net [lsort [array names span]] {
+set quiet_nets {SP SN XOTA.CMC XOTA.CMG XOTA.SCP XOTA.SCN XOTA.FP XOTA.FN XOTA.XP XOTA.XN}
+set order [lsort [array names span]]
+foreach net [lreverse $quiet_nets] {
+    set order [linsert [lsearch -all -inline -not -exact $order $net] 0 $net]
+}
+foreach net $order {
     if {[info exists track_of($net)]} continue
+    set quiet [expr {[lsearch $quiet_nets $net] >= 0}]
     set group [list $net]
     lassign $span($net) low high
     foreach other [lsort [array names span]] {
@@ -592,22 +602,31 @@ foreach net [lsort [array names span]] {
         }
     }
     set chosen -1
-    for {set k 0} {$k < [llength $tracks]} {incr k} {
+    for {set k 0} {$chosen < 0} {incr k} {
+        while {[llength $tracks] < $k + 2} {lappend tracks {}}
         set free 1
-        foreach used [lindex $tracks $k] {
-            foreach member $group {
-                if {[overlaps $used $span($member)]} {set free 0}
+        foreach j [expr {$quiet ? [list [expr {$k - 1}] $k [expr {$k + 1}]] : $k}] {
+            if {$j < 0} continue
+            foreach used [lindex $tracks $j] {
+                foreach member $group {
+                    if {[overlaps $used $span($member)]} {set free 0}
+                }
             }
         }
-        if {$free} {set chosen $k; break}
-    }
-    if {$chosen < 0} {
-        lappend tracks {}
-        set chosen [expr {[llength $tracks] - 1}]
+        if {$free} {set chosen $k}
     }
     foreach member $group {
         set track_of($member) $chosen
         lset tracks $chosen [concat [lindex $tracks $chosen] [list $span($member)]]
+    }
+    # the tracks either side of a floating node stay empty along it
+    if {$quiet} {
+        foreach k [list [expr {$chosen - 1}] [expr {$chosen + 1}]] {
+            if {$k < 0} continue
+            foreach member $group {
+                lset tracks $k [concat [lindex $tracks $k] [list $span($member)]]
+            }
+        }
     }
 }
 
@@ -616,6 +635,7 @@ foreach exit $exits {
     lassign $exit net x y layer dir
     if {$dir > 0} {set channel_bottom [expr {max($channel_bottom, $y + 1.2)}]}
 }
+while {[llength $tracks] > 0 && [llength [lindex $tracks end]] == 0} {set tracks [lrange $tracks 0 end-1]}
 set channel_top [expr {$channel_bottom + ([llength $tracks] - 1) * $track_pitch}]
 proc track_y {net} {
     global channel_bottom track_pitch track_of
@@ -680,6 +700,13 @@ foreach exit $exits {
         via via3 $x $ty
     }
 }
+# track list for reference, next to the layout
+set listing [open [file rootname $output_path].tracks w]
+foreach net [lsort [array names span]] {
+    puts $listing [format "%-28s %6.2f %9.2f %9.2f" $net [track_y $net] {*}$span($net)]
+}
+close $listing
+
 # a track is at least long enough for metal3's minimum area
 foreach net [array names span] {
     lassign $span($net) low high
@@ -817,6 +844,7 @@ hwire m4 $sn_drop $sn_bus $spine_y 0.6
 # tracks below the array, each up from its drop
 foreach net $mini_nets {
     set x [lindex $drop_x [lsearch $drop_nets $net]]
+    if {$net eq "VSS"} {set x [lindex $drop_x [expr {[llength $drop_nets] / 2}]]}
     lappend mini_span($net) $x
     vwire m4 $x $spine_y [mini_y $net] 0.4
     via via3 $x [mini_y $net]

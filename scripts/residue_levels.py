@@ -20,11 +20,11 @@ def levels():
     return sequence
 
 
-def corners(sign):
+def corners(sign, sequence=None):
     # the input moves 10 ns after each sampling edge, while stage 1 amplifies
     points = [(0.0, COMMON_MODE)]
     previous = 0.0
-    for index, level in enumerate(levels()):
+    for index, level in enumerate(levels() if sequence is None else sequence):
         start = 10e-9 + (FIRST - 1 + index) * PERIOD + PERIOD
         points.append((start, COMMON_MODE + sign * previous / 2))
         points.append((start + RAMP, COMMON_MODE + sign * level / 2))
@@ -32,8 +32,12 @@ def corners(sign):
     return points
 
 
-def source(name, node, sign):
-    words = [f"{time:.6g} {value:.6g}" for time, value in corners(sign)]
+def source(name, node, sign, sequence=None):
+    return pwl(name, node, corners(sign, sequence))
+
+
+def pwl(name, node, points):
+    words = [f"{time:.6g} {value:.6g}" for time, value in points]
     lines = [f"{name} {node} 0 pwl("]
     for i in range(0, len(words), 6):
         lines.append("+ " + " ".join(words[i:i + 6]))

@@ -20,6 +20,23 @@ def ideal_digit(level):
     return int(np.sum(level > THRESHOLDS)) - 3
 
 
+def amplify_ends(time, data, samples):
+    # residue at the end of its amplify phase, where stage 2 takes it
+    ends = measure.falling_edges(time, data["ph2e"])
+    if len(ends) == 0 or ends[-1] <= samples[-1]:
+        raise measure.MeasureError("the record ends before the last amplify phase")
+    return np.array([ends[np.searchsorted(ends, instant)] for instant in samples])
+
+
+def residue_errors(time, data, samples, ends, digits):
+    # error referred to the input: residue against 4 x input - digit x reference, over 4
+    inputs = np.interp(samples, time, data["inp"] - data["inn"])
+    residues = np.interp(ends, time, data["o1p"] - data["o1n"])
+    references = np.interp(ends, time, data["vrefp"] - data["vrefn"])
+    errors = (residues - (GAIN * inputs - np.asarray(digits) * references)) / GAIN
+    return inputs, residues, errors
+
+
 def measure_residue():
     path = os.path.join(measure.run_folder(), "residue.dat")
     names = ["inp", "inn", "ph1e", "ph2e", "o1p", "o1n", "vrefp", "vrefn"] + COMPARATORS
@@ -30,19 +47,12 @@ def measure_residue():
     if len(samples) < LEVELS + PROBES:
         raise measure.MeasureError(f"only {len(samples)} sampling edges in the record")
 
-    # residue at the end of its amplify phase, where stage 2 takes it
-    ends = measure.falling_edges(time, data["ph2e"])
-    ends = np.array([ends[np.searchsorted(ends, instant)] for instant in samples])
-
-    inputs = np.interp(samples, time, data["inp"] - data["inn"])
-    residues = np.interp(ends, time, data["o1p"] - data["o1n"])
-    references = np.interp(ends, time, data["vrefp"] - data["vrefn"])
+    ends = amplify_ends(time, data, samples)
     digits = np.zeros(len(samples), dtype=int)
     for name in COMPARATORS:
         digits += np.interp(ends, time, data[name]) > measure.LOGIC_THRESHOLD
     digits -= 3
-
-    errors = (residues - (GAIN * inputs - digits * references)) / GAIN
+    inputs, residues, errors = residue_errors(time, data, samples, ends, digits)
     probes = range(LEVELS, LEVELS + PROBES)
     wrong = sum(digits[i] != ideal_digit(inputs[i]) for i in probes)
 
