@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 .PHONY: all netlists logic layout plots converter bench test signoff clean
 
-all: netlists logic build/stdcells.spice build/residue_input.spice build/core_residue_input.spice
+all: netlists logic build/stdcells.spice build/residue_input.spice build/core_residue_input.spice layout
 
 netlists: $(NETLISTS)
 
