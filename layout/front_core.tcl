@@ -1,11 +1,6 @@
-# Device sizes and connections are read from the LVS netlist, so a size is
-# changed in the schematic only. This script sets the placement, the number of
-# units each device is split into, and the straight wires between them.
-
+# Sizes and connections come from the LVS netlist, so a size changes in the schematic only.
 set netlist_path build/lvs/front_core.spice
 set output_path build/layout/front_core.gds
-if {[info exists env(FRONT_CORE_NETLIST)]} {set netlist_path $env(FRONT_CORE_NETLIST)}
-if {[info exists env(FRONT_CORE_GDS)]} {set output_path $env(FRONT_CORE_GDS)}
 
 # n-row and p-row, each from its outer left end to the centre line; the right
 # half of each row is the mirror of its left half
