@@ -11,24 +11,23 @@ set nrow_shared_left {
 set nrow_shared_right {
     XOTA.XRnbooster_reference XOTA.XMpha_inverter_n XMRN
 }
-# the CMFB, folding and cascode nodes keep their devices near the centre, where their
-# wires are short
+# the folding and cascode nodes keep their devices near the centre, where their wires
+# are short
 set nrow_half {
     XDAC1.XMN2 XDAC1.XMN3 XDAC2.XMN2 XDAC2.XMN3 XDAC3.XMN2 XDAC3.XMN3 XMFPN
     XOTA.Rnbooster_link_p XOTA.Rpbooster_link_p XOTA.XMpd_gn_p XOTA.XMnbooster_load_p
     XOTA.XMnbooster_fixed_p XOTA.XMnbooster_diode_a XOTA.XMpbooster_load_p
     XOTA.XMpbooster_reference_a XOTA.XMpbooster_tail XOTA.XMpbooster_input_p
-    XOTA.XMpbooster_sense_p XOTA.XMpreset_out_p XOTA.XMamplify_nmos_p XOTA.XMreset_out_p
-    XOTA.XMpreset_sample_out_p XOTA.XMamplify_control_p XOTA.XMreset_control_p
-    XOTA.XMpreset_sample_control_p XOTA.XMncascode_p
+    XOTA.XMpbooster_sense_p XOTA.XMncascode_p
 }
-# the input pair as ABBA ABBA ABBA, the other pairs as ABBA
+# the input pair as ABBA ABBA ABBA; the top-plate switches alternate their facing, so
+# that each summing-node riser has a summing-node riser beside it, not a clock
 set nrow_centre {
-    XOTA.XMpreset_control XOTA.XMbottom_p XOTA.XMbottom_n XMTP XMTP XMTP XMTP XMTP XOTA.XMtail
+    XMTP -XMTP XMTP -XMTP XMTP XOTA.XMtail
     XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
     XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
     XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
-    XOTA.XMtail XMTN XMTN XMTN XMTN XMTN XOTA.XMbottom_n XOTA.XMbottom_p XOTA.Rcmfb_link
+    XOTA.XMtail XMTN -XMTN XMTN -XMTN XMTN
 }
 set prow_shared_left {
     XOTA.XMpmos_bias XOTA.XMnbooster_reference XOTA.XMnbooster_tail XOTA.XMnbooster_cmfb_tail
@@ -42,15 +41,25 @@ set prow_half {
     XDAC1.XMP1 XDAC1.XMP3 XDAC2.XMP1 XDAC2.XMP3 XDAC3.XMP1 XDAC3.XMP3 XMFPP
     XOTA.XMpd_gp_p XOTA.XCnbooster_comp_p XOTA.XCpbooster_comp_p XOTA.XMpbooster_top_p
     XOTA.XMpbooster_control_p XOTA.XMpbooster_fold_p XOTA.XMpbooster_diode_a
-    XOTA.XMnbooster_reference_a XOTA.XMamplify_pmos_p XOTA.XMnbooster_input_p
-    XOTA.XMnbooster_sense_p XOTA.XMpcascode_p
+    XOTA.XMnbooster_reference_a XOTA.XMnbooster_input_p XOTA.XMnbooster_sense_p
+    XOTA.XMpcascode_p
 }
-# GAP keeps the centre of the p-row free for the capacitor array's wires
-set prow_centre {
-    XOTA.XMsource_p XOTA.XMsource_n XOTA.XCsample_p XOTA.XCcmfb_p GAP
-    XOTA.XCcmfb_n XOTA.XCsample_n XOTA.XMsource_n XOTA.XMsource_p
+# the gap keeps the centre of the p-row free for the capacitor array's wires
+set prow_centre {XOTA.XMsource_p XOTA.XMsource_n gap:24.0 XOTA.XMsource_n XOTA.XMsource_p}
+
+# CMFB block under the n-row, one row from its outer left end to the centre line. The
+# transmission-gate PMOS stand apart at the ends, beyond a gap for the ground link;
+# the second gap has the width of XMpreset_control's slot, so that the metal link
+# sits on the centre line.
+set cmfb_half {
+    XOTA.XMamplify_pmos_p gap:2.0 XOTA.XMpreset_out_p XOTA.XMamplify_nmos_p
+    XOTA.XMreset_out_p XOTA.XMpreset_sample_out_p XOTA.XMamplify_control_p
+    XOTA.XMreset_control_p XOTA.XMpreset_sample_control_p
 }
-set gap_width 24.0
+set cmfb_centre {
+    XOTA.XMpreset_control XOTA.XMbottom_p XOTA.XMbottom_n XOTA.Rcmfb_link
+    XOTA.XMbottom_n XOTA.XMbottom_p gap:4.28
+}
 
 # fingers of each unit where a unit has more than one
 array set unit_fingers {
@@ -62,7 +71,7 @@ array set unit_fingers {
 
 # mirror pairs whose names do not end in _p and _n or _a and _b
 array set mirror_name {
-    XMFPN XMFNN XMFPP XMFNP XMTP XMTN
+    XMFPN XMFNN XMFPP XMFNP XMTP XMTN OUTP OUTN XOTA.XP XOTA.XN
     XDAC1.XMN2 XDAC1.XMN1 XDAC1.XMN3 XDAC1.XMN4 XDAC1.XMP1 XDAC1.XMP2 XDAC1.XMP3 XDAC1.XMP4
     XDAC2.XMN2 XDAC2.XMN1 XDAC2.XMN3 XDAC2.XMN4 XDAC2.XMP1 XDAC2.XMP2 XDAC2.XMP3 XDAC2.XMP4
     XDAC3.XMN2 XDAC3.XMN1 XDAC3.XMN3 XDAC3.XMN4 XDAC3.XMP1 XDAC3.XMP2 XDAC3.XMP3 XDAC3.XMP4
@@ -208,7 +217,8 @@ proc kind_of {model} {
 
 proc mirror {name} {
     global mirror_name
-    if {$name eq "GAP"} {return GAP}
+    if {[string match gap:* $name]} {return $name}
+    if {[string index $name 0] eq "-"} {return "-[mirror [string range $name 1 end]]"}
     foreach {a b} [array get mirror_name] {
         if {$name eq $a} {return $b}
         if {$name eq $b} {return $a}
@@ -220,34 +230,48 @@ proc mirror {name} {
     return $name
 }
 
-# full row sequences, each unit with the side it faces
+# full row sequences, each unit with the side it faces; a leading minus turns a unit
+# to face the other way
+
+proc with_side {name side} {
+    if {[string index $name 0] eq "-"} {return [list [string range $name 1 end] [expr {-$side}]]}
+    return [list $name $side]
+}
 
 proc row_sequence {left half centre right} {
     set sequence {}
-    foreach name $left {lappend sequence [list $name 1]}
-    foreach name $half {lappend sequence [list $name 1]}
+    foreach name [concat $left $half] {lappend sequence [with_side $name 1]}
     set count [llength $centre]
     set index 0
     foreach name $centre {
-        lappend sequence [list $name [expr {$index < $count / 2 ? 1 : -1}]]
+        lappend sequence [with_side $name [expr {$index < $count / 2 ? 1 : -1}]]
         incr index
     }
-    foreach name [lreverse $half] {lappend sequence [list [mirror $name] -1]}
-    foreach name $right {lappend sequence [list $name -1]}
+    foreach name [lreverse $half] {lappend sequence [with_side [mirror $name] -1]}
+    foreach name $right {lappend sequence [with_side $name -1]}
     return $sequence
 }
 
 set nrow [row_sequence $nrow_shared_left $nrow_half $nrow_centre $nrow_shared_right]
 set prow [row_sequence $prow_shared_left $prow_half $prow_centre $prow_shared_right]
+set cmfb_row [row_sequence {} $cmfb_half $cmfb_centre {}]
+
+# the CMFB capacitors, from the left: a common-centroid row of the sensing units
+# between the two sampling capacitors
+set cmfb_caps {
+    XOTA.XCsample_p XOTA.XCcmfb_a_p XOTA.XCcmfb_a_n XOTA.XCcmfb_b_n XOTA.XCcmfb_b_p
+    XOTA.XCsample_n
+}
 
 # every device is drawn, and each unit gets an equal share of its width
 array set unit_count {}
-foreach entry [concat $nrow $prow] {
+foreach entry [concat $nrow $prow $cmfb_row] {
     set name [lindex $entry 0]
-    if {$name eq "GAP"} continue
+    if {[string match gap:* $name]} continue
     if {![dict exists $devices $name]} {error "placed device $name is not in the netlist"}
     incr unit_count($name)
 }
+foreach name $cmfb_caps {incr unit_count($name)}
 foreach name [dict keys $devices] {
     if {[string match XC?? $name]} continue
     if {![info exists unit_count($name)]} {error "device $name is not placed"}
@@ -291,13 +315,13 @@ proc make_device {name row side} {
     set finger_w 0
     switch $kind {
         n - p {
-            if {$kind ne $row} {error "$name is placed in the $row-row"}
+            if {$kind ne $row && $row ne "cmfb"} {error "$name is placed in the $row-row"}
             if {[info exists unit_fingers($name)]} {set fingers $unit_fingers($name)}
             set l [dict get $device l]
             if {$fingers > 1 && $l < 0.26} {error "$name: fingers shorter than 0.26 um alternate their gate contacts"}
             set finger_w [expr {double([dict get $device w]) / $unit_count($name) / $fingers}]
             if {abs($finger_w * 200 - round($finger_w * 200)) > 1e-6} {error "$name: finger width $finger_w is off the grid"}
-            if {$row eq "n"} {
+            if {$row ne "p"} {
                 set contacts {topc 0 botc 1 viagb 100}
             } else {
                 set contacts {topc 1 botc 0 viagt 100}
@@ -320,15 +344,20 @@ proc make_device {name row side} {
             magic::gencell sky130::$model $instance w [dict get $device side_w] l [dict get $device l]
         }
     }
-    set unit_info($instance) [dict create name $name kind $kind fingers $fingers finger_w $finger_w side $side]
+    set unit_info($instance) [dict create name $name kind $kind fingers $fingers finger_w $finger_w \
+        side $side row $row]
     return $instance
 }
 
-# terminal exits: net, point, the layer at the point, and the row's direction
+# terminal exits: net, point, the layer at the point, the row's direction and the
+# terminal; the CMFB block keeps its own list
 set exits {}
-proc add_exit {net x y layer dir} {
-    global exits
-    lappend exits [list $net $x $y $layer $dir]
+set cmfb_exits {}
+set exit_list exits
+proc add_exit {net x y layer dir {terminal ""}} {
+    global exit_list
+    upvar #0 $exit_list list
+    lappend list [list $net $x $y $layer $dir $terminal]
 }
 
 # risers leave each unit beside it: gate farthest out, then source, drain on the other side
@@ -347,20 +376,25 @@ proc route_mos {instance} {
     set fingers [dict get $unit_info($instance) fingers]
     set finger_w [dict get $unit_info($instance) finger_w]
     set side [dict get $unit_info($instance) side]
-    set row [dict get $unit_info($instance) kind]
+    set kind [dict get $unit_info($instance) kind]
+    set row [dict get $unit_info($instance) row]
     lassign [dict get $devices $name nets] drain gate source bulk
-    set expected [expr {$row eq "n" ? "VSS" : "VDD"}]
-    if {$bulk ne $expected} {error "$name: bulk on $bulk, the row ties $expected"}
+    set expected [expr {$kind eq "n" ? "VSS" : "VDD"}]
+    if {$bulk ne $expected} {error "$name: bulk on $bulk, not $expected"}
     set l [dict get $devices $name l]
     lassign [abutment $instance] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
     set yc [expr {($y1 + $y2) / 2.0}]
     set pitch [expr {$l + 0.29}]
     # the diffusion sits off the ring's centre, away from its gate contacts
-    if {$row eq "n"} {
+    if {$row ne "p"} {
         set dir 1
         set inner $y2
-        set gate_y [expr {$yc + 0.155 - $finger_w / 2.0 - 0.275}]
+        if {$kind eq "n"} {
+            set gate_y [expr {$yc + 0.155 - $finger_w / 2.0 - 0.275}]
+        } else {
+            set gate_y [expr {$yc + 0.18 - $finger_w / 2.0 - 0.32}]
+        }
     } else {
         set dir -1
         set inner $y1
@@ -391,9 +425,9 @@ proc route_mos {instance} {
     set last [expr {$xc + $side * ($fingers - 1) / 2.0 * $pitch}]
     hwire m1 $xg $last $gate_y 0.23
 
-    add_exit $source $xa $ya m2 $dir
-    add_exit $drain $xb $yb m1 $dir
-    add_exit $gate $xg $gate_y m1 $dir
+    add_exit $source $xa $ya m2 $dir source
+    add_exit $drain $xb $yb m1 $dir drain
+    add_exit $gate $xg $gate_y m1 $dir gate
 }
 
 # poly resistor in the n-row: upper terminal like a drain, lower one like a gate
@@ -473,7 +507,7 @@ proc route_device {instance} {
 
 # place a row from x = 0 with every ring's outer line on the rail
 proc place_row {sequence row rail first last} {
-    global gap_width slot_left slot_right unit_info
+    global slot_left slot_right unit_info
     set placed {}
     set x 0.0
     set index 0
@@ -481,8 +515,8 @@ proc place_row {sequence row rail first last} {
         lassign $entry name side
         if {$index == $first} {set centre_start $x}
         incr index
-        if {$name eq "GAP"} {
-            set x [expr {$x + $gap_width}]
+        if {[string match gap:* $name]} {
+            set x [expr {$x + [string range $name 4 end]}]
             if {$index - 1 == $last} {set centre_end $x}
             continue
         }
@@ -495,7 +529,7 @@ proc place_row {sequence row rail first last} {
         }
         set left [expr {$side > 0 ? $slot_left : $slot_right}]
         set right [expr {$side > 0 ? $slot_right : $slot_left}]
-        if {$row eq "n"} {
+        if {$row ne "p"} {
             set dy [expr {($kind eq "metal" ? $rail + 0.6 : $rail) - $by1}]
         } else {
             set dy [expr {$rail - $by2}]
@@ -557,6 +591,235 @@ foreach net $drop_nets {
     incr index
 }
 
+# CMFB block under the n-row. Drains and sources rise to the block's own lines, and
+# gates drop below its rail to the clock lines, so that the row and its rail stand
+# between every clock and the floating nodes. The capacitors sit above the lines,
+# and the ports reach the channel on metal4 from both ends of the block.
+
+set cmfb_lines {{XOTA.SOP XOTA.SON} {XOTA.SCP XOTA.SCN} VCM IBIAS XOTA.CMC XOTA.XP XOTA.XN OUTP OUTN}
+set cmfb_clock_lines {PH2 PH1 PRE XOTA.PHA_B VDD}
+set cmfb_split_nets {VCM IBIAS XOTA.PHA_B VDD}
+set cmfb_ports {OUTP XOTA.XP IBIAS VCM PH2 PH1 PRE XOTA.PHA_B VDD}
+set line_pitch 1.2
+set cmfb_cap_top -1.5
+set cmfb_cap_gap 1.0
+
+array set line_of {}
+set index 0
+foreach entry $cmfb_lines {
+    foreach net $entry {set line_of($net) $index}
+    incr index
+}
+set index 0
+foreach net $cmfb_clock_lines {set clock_of($net) $index; incr index}
+
+# capacitors first, for their height; each is made in a place of its own, because
+# Magic places no cell on an exact copy of itself
+array set cap_instance {}
+set cap_height 0.0
+foreach name $cmfb_caps {
+    set instance "K[incr instance_count]"
+    set index [lsearch $cmfb_caps $name]
+    set side [expr {$index < [llength $cmfb_caps] / 2 ? 1 : -1}]
+    box values [i [expr {$index * 20.0}]] [i -500.0] [i [expr {$index * 20.0}]] [i -500.0]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance \
+        w [dict get $devices $name side_w] l [dict get $devices $name l]
+    if {$side < 0} {
+        select cell $instance
+        sideways
+        select clear
+    }
+    set unit_info($instance) [dict create name $name side $side]
+    set cap_instance($name) $instance
+    lassign [bounds $instance] x1 y1 x2 y2
+    set cap_height [expr {max($cap_height, $y2 - $y1)}]
+}
+set cmfb_line_top [expr {$cmfb_cap_top - $cap_height - 1.8}]
+proc line_y {net} {
+    global cmfb_line_top cmfb_lines line_of line_pitch
+    return [expr {$cmfb_line_top - ([llength $cmfb_lines] - 1 - $line_of($net)) * $line_pitch}]
+}
+
+# the row, placed low and lifted until its tallest unit clears the lowest line
+lassign [place_row $cmfb_row cmfb -1000.0 {*}[centre_span {} $cmfb_half $cmfb_centre]] cplaced clength ccentre
+centre_row $cplaced $ccentre
+set tallest 0.0
+foreach instance $cplaced {
+    lassign [abutment $instance] x1 y1 x2 y2
+    set tallest [expr {max($tallest, $y2 + 1000.0)}]
+}
+set cmfb_rail [expr {[line_y XOTA.SOP] - $tallest - 2.4}]
+foreach instance $cplaced {move_instance $instance 0 [expr {$cmfb_rail + 1000.0}]}
+proc clock_y {net} {
+    global cmfb_rail clock_of line_pitch
+    return [expr {$cmfb_rail - 1.4 - $clock_of($net) * $line_pitch}]
+}
+
+set exit_list cmfb_exits
+foreach instance $cplaced {
+    set kind [dict get $unit_info($instance) kind]
+    if {$kind in {n p}} {route_mos $instance}
+    lassign [abutment $instance] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    switch $kind {
+        p {
+            # the transmission-gate PMOS ties its ring to the VDD clock line
+            via via1 $xc $cmfb_rail
+            vwire m2 $xc $cmfb_rail [clock_y VDD] 0.32
+            via via2 $xc [clock_y VDD]
+            lappend line_points(VDD/[expr {$xc < 0}]) $xc
+        }
+        metal {
+            set link_x $xc
+            set link_bottom [expr {$y1 + 0.14}]
+            vwire m1 $xc [expr {$y2 - 0.14}] [expr {$y2 + 0.7}] 0.23
+            add_exit XOTA.CMC $xc [expr {$y2 + 0.7}] m1 1 drain
+        }
+    }
+}
+set exit_list exits
+
+# the bottom sources join its rail, and their gates a metal1 line through the link's lower end
+set cmg_x {}
+set rail_x {}
+foreach exit $cmfb_exits {
+    lassign $exit net x y layer dir terminal
+    if {$net eq "XOTA.CMG"} {
+        lappend cmg_x $x
+        set cmg_y $y
+    }
+    if {$net eq "VSS"} {
+        vwire m2 $x $y $cmfb_rail 0.32
+        via via1 $x $cmfb_rail
+    }
+}
+set cmg_x [lsort -real $cmg_x]
+hwire m1 [lindex $cmg_x 0] [lindex $cmg_x end] $cmg_y 0.23
+vwire m1 $link_x $cmg_y $link_bottom 0.23
+
+proc line_key {net x} {
+    global cmfb_split_nets
+    if {$net in $cmfb_split_nets} {return "$net/[expr {$x < 0}]"}
+    return $net
+}
+
+# drains and sources up, gates down
+foreach exit $cmfb_exits {
+    lassign $exit net x y layer dir terminal
+    if {$net in {VSS XOTA.CMG}} continue
+    if {$layer eq "m1"} {via via1 $x $y}
+    if {$terminal eq "gate"} {
+        set ty [clock_y $net]
+    } else {
+        set ty [line_y $net]
+    }
+    vwire m2 $x $y $ty 0.32
+    via via2 $x $ty
+    lappend line_points([line_key $net $x]) $x
+}
+
+# capacitors: the sensing units abut in a row, their bottom plates joined on metal3,
+# with the sampling units over the switches that serve them
+set row_width [expr {-$cmfb_cap_gap}]
+foreach name [lrange $cmfb_caps 1 end-1] {
+    lassign [bounds $cap_instance($name)] x1 y1 x2 y2
+    set row_width [expr {$row_width + $x2 - $x1 + $cmfb_cap_gap}]
+}
+set x [expr {-$row_width / 2.0}]
+set previous ""
+foreach name [lrange $cmfb_caps 1 end-1] {
+    set instance $cap_instance($name)
+    lassign [bounds $instance] x1 y1 x2 y2
+    move_instance $instance [expr {$x - $x1}] [expr {$cmfb_cap_top - $y2}]
+    lassign [bounds $instance] x1 y1 x2 y2
+    if {$previous ne ""} {rect m3 $previous $y1 $x1 $y2}
+    set previous $x2
+    set x [expr {$x2 + $cmfb_cap_gap}]
+}
+foreach name [list [lindex $cmfb_caps 0] [lindex $cmfb_caps end]] switch_name {XOTA.XMamplify_control_p XOTA.XMamplify_control_n} {
+    foreach instance $cplaced {
+        if {[dict get $unit_info($instance) name] eq $switch_name} {lassign [abutment $instance] sx1 sy1 sx2 sy2}
+    }
+    set instance $cap_instance($name)
+    lassign [bounds $instance] x1 y1 x2 y2
+    move_instance $instance [expr {($sx1 + $sx2) / 2.0 - ($x1 + $x2) / 2.0}] [expr {$cmfb_cap_top - $y2}]
+}
+
+# plates down to their lines; the sensing units' bottom plates leave once, between
+# the two middle units
+foreach name $cmfb_caps {
+    set instance $cap_instance($name)
+    lassign [dict get $devices $name nets] top bottom
+    lassign [mim_plates $instance] x1 y1 x2 y2 top_x bottom_x
+    set taps [list $top $top_x]
+    if {$bottom ne "XOTA.CMC"} {lappend taps $bottom $bottom_x}
+    foreach {net tx} $taps {
+        vwire m4 $tx [expr {$y1 + 1.0}] [line_y $net] 0.4
+        via via3 $tx [line_y $net]
+        lappend line_points($net) $tx
+    }
+}
+lassign [mim_plates $cap_instance(XOTA.XCcmfb_a_n)] x1 y1 x2 y2 top_x left_strip
+lassign [mim_plates $cap_instance(XOTA.XCcmfb_b_n)] x1 y1 x2 y2 top_x right_strip
+set yc [expr {($y1 + $y2) / 2.0}]
+rect m4 $left_strip [expr {$yc - 0.6}] $right_strip [expr {$yc + 0.6}]
+vwire m4 0.0 $yc [line_y XOTA.CMC] 0.4
+via via3 0.0 [line_y XOTA.CMC]
+lappend line_points(XOTA.CMC) 0.0
+
+# ports: the block's own lines first, then the clock lines, from the row outwards on
+# both ends, each in the next column where no PMOS riser comes down; a ground link between the transmission-gate PMOS and the row joins the
+# block's rail to the n-row's
+set row_left 0.0
+set row_right 0.0
+set nmos_left 0.0
+set nmos_right 0.0
+foreach instance $cplaced {
+    lassign [abutment $instance] x1 y1 x2 y2
+    set row_left [expr {min($row_left, $x1)}]
+    set row_right [expr {max($row_right, $x2)}]
+    if {[dict get $unit_info($instance) kind] eq "n"} {
+        set nmos_left [expr {min($nmos_left, $x1)}]
+        set nmos_right [expr {max($nmos_right, $x2)}]
+    }
+}
+set pmos_risers {}
+foreach exit $exits {
+    lassign $exit net x y layer dir
+    if {$dir < 0} {lappend pmos_risers $x}
+}
+proc clear_of {x risers} {
+    foreach other $risers {
+        if {abs($other - $x) < 0.75} {return 0}
+    }
+    return 1
+}
+foreach side {1 -1} edge [list $row_left $row_right] nmos_edge [list $nmos_left $nmos_right] {
+    set x [expr {$edge - $side * 2.6}]
+    foreach port $cmfb_ports {
+        while {![clear_of $x $pmos_risers]} {set x [expr {$x - $side * 0.4}]}
+        set net [expr {$side > 0 ? $port : [mirror $port]}]
+        set y [expr {[info exists clock_of($net)] ? [clock_y $net] : [line_y $net]}]
+        via via3 $x $y
+        lappend line_points([line_key $net $x]) $x
+        add_exit $net $x $y m4 1
+        set x [expr {$x - $side * $line_pitch}]
+    }
+    set ground_x [expr {$nmos_edge - $side * 1.95}]
+    vwire m1 $ground_x $cmfb_rail 0.0 0.4
+    lappend rail_x $ground_x
+}
+set rail_x [lsort -real $rail_x]
+hwire m1 [lindex $rail_x 0] [lindex $rail_x end] $cmfb_rail 0.23
+
+# lines
+foreach key [array names line_points] {
+    set net [lindex [split $key /] 0]
+    set y [expr {[info exists clock_of($net)] ? [clock_y $net] : [line_y $net]}]
+    set xs [lsort -real $line_points($key)]
+    hwire m3 [lindex $xs 0] [expr {max([lindex $xs end], [lindex $xs 0] + 0.5)}] $y 0.4
+}
+
 # channel tracks; a mirrored pair of nets shares a track where the two do not overlap
 
 array set span {}
@@ -578,7 +841,7 @@ proc overlaps {a b} {
 
 array set track_of {}
 set tracks {}
-set quiet_nets {SP SN XOTA.CMC XOTA.CMG XOTA.SCP XOTA.SCN XOTA.FP XOTA.FN XOTA.XP XOTA.XN}
+set quiet_nets {SP SN XOTA.FP XOTA.FN XOTA.XP XOTA.XN}
 set order [lsort [array names span]]
 foreach net [lreverse $quiet_nets] {
     set order [linsert [lsearch -all -inline -not -exact $order $net] 0 $net]
@@ -665,12 +928,27 @@ foreach exit $exits {
 set exits $moved
 set prail [expr {$prail + $pshift}]
 
+# the CMFB block's ports rise on metal4 where no PMOS or capacitor riser comes down
+foreach up $exits {
+    lassign $up net x y layer dir
+    if {$dir < 0 || $layer ne "m4"} continue
+    foreach down $exits {
+        lassign $down other ox oy olayer odir
+        if {$odir < 0 && abs($ox - $x) < 0.75 && [track_y $other] < [track_y $net]} {
+            error "the riser of $net at x = $x meets the riser of $other"
+        }
+    }
+}
+
 # risers and tracks
 
 foreach exit $exits {
     lassign $exit net x y layer dir
     set ty [track_y $net]
-    if {$dir > 0} {
+    if {$dir > 0 && $layer eq "m4"} {
+        vwire m4 $x $y $ty 0.4
+        via via3 $x $ty
+    } elseif {$dir > 0} {
         if {$layer eq "m1"} {via via1 $x $y}
         vwire m2 $x $y $ty 0.32
         via via2 $x $ty
