@@ -9,24 +9,26 @@ set nrow_shared_left {
     XOTA.XRpbooster_reference XOTA.XMpd_ibias XOTA.XMpd_nbooster_load XOTA.XMpd_inverter_n
 }
 set nrow_shared_right {
-    XOTA.XRnbooster_reference XOTA.XMpha_inverter_n XMRN
+    XOTA.XRnbooster_reference XOTA.XMpha_inverter_n
 }
 # the folding and cascode nodes keep their devices near the centre, where their wires
-# are short
+# are short, and the output reset switch stands there as two units, one a side, so
+# that both outputs reach the same distance
 set nrow_half {
     XDAC1.XMN2 XDAC1.XMN3 XDAC2.XMN2 XDAC2.XMN3 XDAC3.XMN2 XDAC3.XMN3 XMFPN
     XOTA.Rnbooster_link_p XOTA.Rpbooster_link_p XOTA.XMpd_gn_p XOTA.XMnbooster_load_p
     XOTA.XMnbooster_fixed_p XOTA.XMnbooster_diode_a XOTA.XMpbooster_load_p
     XOTA.XMpbooster_reference_a XOTA.XMpbooster_tail XOTA.XMpbooster_input_p
-    XOTA.XMpbooster_sense_p XOTA.XMncascode_p
+    XOTA.XMpbooster_sense_p XOTA.XMncascode_p XMRN
 }
-# the input pair as ABBA ABBA ABBA; the top-plate switches alternate their facing, so
-# that each summing-node riser has a summing-node riser beside it, not a clock
+# The input pair is ABAB BB AA ABAB: both sides share one centroid, and the N side is
+# the mirror of the P side, so that the summing nodes see the same neighbours. The
+# top-plate switches alternate their facing, so that each summing-node riser has a
+# summing-node riser beside it, not a clock.
 set nrow_centre {
     XMTP -XMTP XMTP -XMTP XMTP XOTA.XMtail
-    XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
-    XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
-    XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_p
+    XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_n XOTA.XMinput_n
+    XOTA.XMinput_p XOTA.XMinput_p XOTA.XMinput_p XOTA.XMinput_n XOTA.XMinput_p XOTA.XMinput_n
     XOTA.XMtail XMTN -XMTN XMTN -XMTN XMTN
 }
 set prow_shared_left {
@@ -35,14 +37,14 @@ set prow_shared_left {
 }
 set prow_shared_right {
     XOTA.XMpbooster_cascode_bias XOTA.XMpd_pbooster_control XOTA.XMpd_pbooster_cascode
-    XOTA.XMpha_inverter_p XMRP
+    XOTA.XMpha_inverter_p
 }
 set prow_half {
     XDAC1.XMP1 XDAC1.XMP3 XDAC2.XMP1 XDAC2.XMP3 XDAC3.XMP1 XDAC3.XMP3 XMFPP
     XOTA.XMpd_gp_p XOTA.XCnbooster_comp_p XOTA.XCpbooster_comp_p XOTA.XMpbooster_top_p
     XOTA.XMpbooster_control_p XOTA.XMpbooster_fold_p XOTA.XMpbooster_diode_a
     XOTA.XMnbooster_reference_a XOTA.XMnbooster_input_p XOTA.XMnbooster_sense_p
-    XOTA.XMpcascode_p
+    XOTA.XMpcascode_p XMRP
 }
 # the gap keeps the centre of the p-row free for the capacitor array's wires
 set prow_centre {XOTA.XMsource_p XOTA.XMsource_n gap:24.0 XOTA.XMsource_n XOTA.XMsource_p}
@@ -839,9 +841,13 @@ proc overlaps {a b} {
     return [expr {$a1 < $b2 + 1.4 && $b1 < $a2 + 1.4}]
 }
 
-array set track_of {}
-set tracks {}
-set quiet_nets {SP SN XOTA.FP XOTA.FN XOTA.XP XOTA.XN}
+# The summing nodes take the second and fourth tracks, and grounded shields the first,
+# third and fifth along them, so that each has ground on both sides.
+array set track_of {SP 1 SN 3}
+set summing_span [list [expr {min([lindex $span(SP) 0], [lindex $span(SN) 0])}] \
+    [expr {max([lindex $span(SP) 1], [lindex $span(SN) 1])}]]
+set tracks [lrepeat 5 [list $summing_span]]
+set quiet_nets {XOTA.FP XOTA.FN XOTA.XP XOTA.XN}
 set order [lsort [array names span]]
 foreach net [lreverse $quiet_nets] {
     set order [linsert [lsearch -all -inline -not -exact $order $net] 0 $net]
@@ -940,17 +946,21 @@ foreach up $exits {
     }
 }
 
-# risers and tracks
+# risers and tracks; every summing-node riser runs on to the farther of the two
+# summing-node tracks, so that both nodes see the same riser length
 
+set summing_ends [lsort -real [list [track_y SP] [track_y SN]]]
 foreach exit $exits {
     lassign $exit net x y layer dir
     set ty [track_y $net]
+    set end $ty
+    if {$net in {SP SN}} {set end [lindex $summing_ends [expr {$dir > 0 ? 1 : 0}]]}
     if {$dir > 0 && $layer eq "m4"} {
         vwire m4 $x $y $ty 0.4
         via via3 $x $ty
     } elseif {$dir > 0} {
         if {$layer eq "m1"} {via via1 $x $y}
-        vwire m2 $x $y $ty 0.32
+        vwire m2 $x $y $end 0.32
         via via2 $x $ty
     } else {
         switch $layer {
@@ -969,10 +979,27 @@ foreach exit $exits {
                 set y [expr {$y - 0.6}]
             }
         }
-        vwire m4 $x $y $ty 0.4
+        vwire m4 $x $y $end 0.4
         via via3 $x $ty
     }
 }
+# shields, tied to every ground riser that crosses them
+lassign $summing_span low high
+foreach k {0 2 4} {
+    set y [expr {$channel_bottom + $k * $track_pitch}]
+    hwire m3 $low $high $y 0.4
+    foreach exit $exits {
+        lassign $exit net x ey layer dir
+        if {$net ne "VSS" || $x < $low || $x > $high} continue
+        if {$dir > 0} {
+            via via2 $x $y
+        } else {
+            vwire m4 $x [track_y VSS] $channel_bottom 0.4
+            via via3 $x $y
+        }
+    }
+}
+
 # track list for reference, next to the layout
 set listing [open [file rootname $output_path].tracks w]
 foreach net [lsort [array names span]] {
