@@ -87,7 +87,7 @@ set array_rows {
 }
 
 # wiring pitches in um; the wide track pitch keeps the coupling between neighbouring
-# tracks a few femtofarads, which the floating nodes of the op-amp's CMFB need
+# tracks under a femtofarad along the op-amp's folding and cascode nodes
 set track_pitch 1.6
 set drop_pitch 1.6
 set slot_left 1.75
@@ -471,7 +471,7 @@ proc route_metal {instance} {
 }
 
 # MIM unit: the top plate is metal4 over the capacitor, the bottom plate reaches
-# metal4 in a strip on the contact side, which faces away from the centre line
+# metal4 in a strip on the contact side, which faces the centre line
 proc mim_plates {instance} {
     global unit_info
     set side [dict get $unit_info($instance) side]
@@ -598,34 +598,34 @@ foreach net $drop_nets {
 # between every clock and the floating nodes. The capacitors sit above the lines,
 # and the ports reach the channel on metal4 from both ends of the block.
 
+# the block's metal3 lines from the row upwards, its clock lines from the rail
+# downwards, and the nets with a separate piece on each side of the centre line
 set cmfb_lines {{XOTA.SOP XOTA.SON} {XOTA.SCP XOTA.SCN} VCM IBIAS XOTA.CMC XOTA.XP XOTA.XN OUTP OUTN}
 set cmfb_clock_lines {PH2 PH1 PRE XOTA.PHA_B VDD}
 set cmfb_split_nets {VCM IBIAS XOTA.PHA_B VDD}
+# ports on the left end from the row outwards; the right end takes their mirrors
 set cmfb_ports {OUTP XOTA.XP IBIAS VCM PH2 PH1 PRE XOTA.PHA_B VDD}
 set line_pitch 1.2
 set cmfb_cap_top -1.5
-set cmfb_cap_gap 1.0
 
-array set line_of {}
 set index 0
 foreach entry $cmfb_lines {
-    foreach net $entry {set line_of($net) $index}
+    foreach net $entry {set level($net) [expr {$index - [llength $cmfb_lines]}]}
     incr index
 }
 set index 0
-foreach net $cmfb_clock_lines {set clock_of($net) $index; incr index}
+foreach net $cmfb_clock_lines {set level($net) [incr index]}
 
-# capacitors first, for their height; each is made in a place of its own, because
-# Magic places no cell on an exact copy of itself
-array set cap_instance {}
+# capacitors, each made in a place of its own, because Magic places no cell on an
+# exact copy of itself
 set cap_height 0.0
 foreach name $cmfb_caps {
     set instance "K[incr instance_count]"
     set index [lsearch $cmfb_caps $name]
-    set side [expr {$index < [llength $cmfb_caps] / 2 ? 1 : -1}]
     box values [i [expr {$index * 20.0}]] [i -500.0] [i [expr {$index * 20.0}]] [i -500.0]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance \
         w [dict get $devices $name side_w] l [dict get $devices $name l]
+    set side [expr {$index < [llength $cmfb_caps] / 2 ? 1 : -1}]
     if {$side < 0} {
         select cell $instance
         sideways
@@ -636,11 +636,6 @@ foreach name $cmfb_caps {
     lassign [bounds $instance] x1 y1 x2 y2
     set cap_height [expr {max($cap_height, $y2 - $y1)}]
 }
-set cmfb_line_top [expr {$cmfb_cap_top - $cap_height - 1.8}]
-proc line_y {net} {
-    global cmfb_line_top cmfb_lines line_of line_pitch
-    return [expr {$cmfb_line_top - ([llength $cmfb_lines] - 1 - $line_of($net)) * $line_pitch}]
-}
 
 # the row, placed low and lifted until its tallest unit clears the lowest line
 lassign [place_row $cmfb_row cmfb -1000.0 {*}[centre_span {} $cmfb_half $cmfb_centre]] cplaced clength ccentre
@@ -650,54 +645,15 @@ foreach instance $cplaced {
     lassign [abutment $instance] x1 y1 x2 y2
     set tallest [expr {max($tallest, $y2 + 1000.0)}]
 }
-set cmfb_rail [expr {[line_y XOTA.SOP] - $tallest - 2.4}]
+set lines_top [expr {$cmfb_cap_top - $cap_height - 1.8}]
+set cmfb_rail [expr {$lines_top - ([llength $cmfb_lines] - 1) * $line_pitch - $tallest - 2.4}]
 foreach instance $cplaced {move_instance $instance 0 [expr {$cmfb_rail + 1000.0}]}
-proc clock_y {net} {
-    global cmfb_rail clock_of line_pitch
-    return [expr {$cmfb_rail - 1.4 - $clock_of($net) * $line_pitch}]
-}
 
-set exit_list cmfb_exits
-foreach instance $cplaced {
-    set kind [dict get $unit_info($instance) kind]
-    if {$kind in {n p}} {route_mos $instance}
-    lassign [abutment $instance] x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    switch $kind {
-        p {
-            # the transmission-gate PMOS ties its ring to the VDD clock line
-            via via1 $xc $cmfb_rail
-            vwire m2 $xc $cmfb_rail [clock_y VDD] 0.32
-            via via2 $xc [clock_y VDD]
-            lappend line_points(VDD/[expr {$xc < 0}]) $xc
-        }
-        metal {
-            set link_x $xc
-            set link_bottom [expr {$y1 + 0.14}]
-            vwire m1 $xc [expr {$y2 - 0.14}] [expr {$y2 + 0.7}] 0.23
-            add_exit XOTA.CMC $xc [expr {$y2 + 0.7}] m1 1 drain
-        }
-    }
+proc level_y {net} {
+    global level lines_top cmfb_rail line_pitch
+    if {$level($net) < 0} {return [expr {$lines_top + ($level($net) + 1) * $line_pitch}]}
+    return [expr {$cmfb_rail - 0.2 - $level($net) * $line_pitch}]
 }
-set exit_list exits
-
-# the bottom sources join its rail, and their gates a metal1 line through the link's lower end
-set cmg_x {}
-set rail_x {}
-foreach exit $cmfb_exits {
-    lassign $exit net x y layer dir terminal
-    if {$net eq "XOTA.CMG"} {
-        lappend cmg_x $x
-        set cmg_y $y
-    }
-    if {$net eq "VSS"} {
-        vwire m2 $x $y $cmfb_rail 0.32
-        via via1 $x $cmfb_rail
-    }
-}
-set cmg_x [lsort -real $cmg_x]
-hwire m1 [lindex $cmg_x 0] [lindex $cmg_x end] $cmg_y 0.23
-vwire m1 $link_x $cmg_y $link_bottom 0.23
 
 proc line_key {net x} {
     global cmfb_split_nets
@@ -705,86 +661,99 @@ proc line_key {net x} {
     return $net
 }
 
-# drains and sources up, gates down
-foreach exit $cmfb_exits {
-    lassign $exit net x y layer dir terminal
-    if {$net in {VSS XOTA.CMG}} continue
-    if {$layer eq "m1"} {via via1 $x $y}
-    if {$terminal eq "gate"} {
-        set ty [clock_y $net]
-    } else {
-        set ty [line_y $net]
-    }
-    vwire m2 $x $y $ty 0.32
-    via via2 $x $ty
+# a vertical wire from a point to its net's line: metal2 from the row, metal4 from above
+proc tap {net x y layer} {
+    global line_points
+    vwire $layer $x $y [level_y $net] [expr {$layer eq "m2" ? 0.32 : 0.4}]
+    via [expr {$layer eq "m2" ? "via2" : "via3"}] $x [level_y $net]
     lappend line_points([line_key $net $x]) $x
 }
 
-# capacitors: the sensing units abut in a row, their bottom plates joined on metal3,
-# with the sampling units over the switches that serve them
-set row_width [expr {-$cmfb_cap_gap}]
-foreach name [lrange $cmfb_caps 1 end-1] {
-    lassign [bounds $cap_instance($name)] x1 y1 x2 y2
-    set row_width [expr {$row_width + $x2 - $x1 + $cmfb_cap_gap}]
-}
-set x [expr {-$row_width / 2.0}]
-set previous ""
-foreach name [lrange $cmfb_caps 1 end-1] {
-    set instance $cap_instance($name)
-    lassign [bounds $instance] x1 y1 x2 y2
-    move_instance $instance [expr {$x - $x1}] [expr {$cmfb_cap_top - $y2}]
-    lassign [bounds $instance] x1 y1 x2 y2
-    if {$previous ne ""} {rect m3 $previous $y1 $x1 $y2}
-    set previous $x2
-    set x [expr {$x2 + $cmfb_cap_gap}]
-}
-foreach name [list [lindex $cmfb_caps 0] [lindex $cmfb_caps end]] switch_name {XOTA.XMamplify_control_p XOTA.XMamplify_control_n} {
-    foreach instance $cplaced {
-        if {[dict get $unit_info($instance) name] eq $switch_name} {lassign [abutment $instance] sx1 sy1 sx2 sy2}
+set exit_list cmfb_exits
+foreach instance $cplaced {
+    set kind [dict get $unit_info($instance) kind]
+    lassign [abutment $instance] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    switch $kind {
+        n {route_mos $instance}
+        p {
+            # the transmission-gate PMOS ties its ring to the VDD clock line
+            route_mos $instance
+            via via1 $xc $cmfb_rail
+            tap VDD $xc $cmfb_rail m2
+        }
+        metal {
+            set link [list $xc [expr {$y1 + 0.14}]]
+            vwire m1 $xc [expr {$y2 - 0.14}] [expr {$y2 + 0.7}] 0.23
+            add_exit XOTA.CMC $xc [expr {$y2 + 0.7}] m1 1 drain
+        }
     }
-    set instance $cap_instance($name)
-    lassign [bounds $instance] x1 y1 x2 y2
-    move_instance $instance [expr {($sx1 + $sx2) / 2.0 - ($x1 + $x2) / 2.0}] [expr {$cmfb_cap_top - $y2}]
 }
+set exit_list exits
 
-# plates down to their lines; the sensing units' bottom plates leave once, between
-# the two middle units
-foreach name $cmfb_caps {
-    set instance $cap_instance($name)
-    lassign [dict get $devices $name nets] top bottom
-    lassign [mim_plates $instance] x1 y1 x2 y2 top_x bottom_x
-    set taps [list $top $top_x]
-    if {$bottom ne "XOTA.CMC"} {lappend taps $bottom $bottom_x}
-    foreach {net tx} $taps {
-        vwire m4 $tx [expr {$y1 + 1.0}] [line_y $net] 0.4
-        via via3 $tx [line_y $net]
-        lappend line_points($net) $tx
+# drains and sources up, gates down; the bottom sources drop to the rail, and their
+# gates join a metal1 line through the lower end of the link
+set cmg_x {}
+foreach exit $cmfb_exits {
+    lassign $exit net x y layer dir terminal
+    switch $net {
+        XOTA.CMG {
+            lappend cmg_x $x
+            set cmg_y $y
+        }
+        VSS {
+            vwire m2 $x $y $cmfb_rail 0.32
+            via via1 $x $cmfb_rail
+        }
+        default {
+            if {$layer eq "m1"} {via via1 $x $y}
+            tap $net $x $y m2
+        }
     }
+}
+set cmg_x [lsort -real $cmg_x]
+hwire m1 [lindex $cmg_x 0] [lindex $cmg_x end] $cmg_y 0.23
+vwire m1 [lindex $link 0] $cmg_y [lindex $link 1] 0.23
+
+# the sensing units abut in a row, their bottom plates joined on metal3 and leaving
+# once, between the two middle units; a sampling unit stands over the amplify-phase
+# switch that serves it
+set sensing [lrange $cmfb_caps 1 end-1]
+set row_width 0.0
+foreach name $sensing {
+    lassign [bounds $cap_instance($name)] x1 y1 x2 y2
+    set row_width [expr {$row_width + $x2 - $x1 + 1.0}]
+}
+set x [expr {0.5 - $row_width / 2.0}]
+foreach name $sensing {
+    lassign [bounds $cap_instance($name)] x1 y1 x2 y2
+    move_instance $cap_instance($name) [expr {$x - $x1}] [expr {$cmfb_cap_top - $y2}]
+    if {$name ne [lindex $sensing 0]} {rect m3 [expr {$x - 1.0}] [expr {$cmfb_cap_top - $y2 + $y1}] $x $cmfb_cap_top}
+    set x [expr {$x + $x2 - $x1 + 1.0}]
+}
+foreach instance $cplaced {
+    set name [dict get $unit_info($instance) name]
+    if {$name ni {XOTA.XMamplify_control_p XOTA.XMamplify_control_n}} continue
+    lassign [abutment $instance] sx1 sy1 sx2 sy2
+    set cap $cap_instance([string map {XMamplify_control XCsample} $name])
+    lassign [bounds $cap] x1 y1 x2 y2
+    move_instance $cap [expr {($sx1 + $sx2 - $x1 - $x2) / 2.0}] [expr {$cmfb_cap_top - $y2}]
+}
+foreach name $cmfb_caps {
+    lassign [dict get $devices $name nets] top bottom
+    lassign [mim_plates $cap_instance($name)] x1 y1 x2 y2 top_x bottom_x
+    tap $top $top_x [expr {$y1 + 1.0}] m4
+    if {$bottom ne "XOTA.CMC"} {tap $bottom $bottom_x [expr {$y1 + 1.0}] m4}
 }
 lassign [mim_plates $cap_instance(XOTA.XCcmfb_a_n)] x1 y1 x2 y2 top_x left_strip
 lassign [mim_plates $cap_instance(XOTA.XCcmfb_b_n)] x1 y1 x2 y2 top_x right_strip
 set yc [expr {($y1 + $y2) / 2.0}]
 rect m4 $left_strip [expr {$yc - 0.6}] $right_strip [expr {$yc + 0.6}]
-vwire m4 0.0 $yc [line_y XOTA.CMC] 0.4
-via via3 0.0 [line_y XOTA.CMC]
-lappend line_points(XOTA.CMC) 0.0
+tap XOTA.CMC 0.0 $yc m4
 
-# ports: the block's own lines first, then the clock lines, from the row outwards on
-# both ends, each in the next column where no PMOS riser comes down; a ground link between the transmission-gate PMOS and the row joins the
-# block's rail to the n-row's
-set row_left 0.0
-set row_right 0.0
-set nmos_left 0.0
-set nmos_right 0.0
-foreach instance $cplaced {
-    lassign [abutment $instance] x1 y1 x2 y2
-    set row_left [expr {min($row_left, $x1)}]
-    set row_right [expr {max($row_right, $x2)}]
-    if {[dict get $unit_info($instance) kind] eq "n"} {
-        set nmos_left [expr {min($nmos_left, $x1)}]
-        set nmos_right [expr {max($nmos_right, $x2)}]
-    }
-}
+# Ports leave both ends, the block's own lines first, then the clock lines, each in
+# the next column where no PMOS riser comes down. A ground link between the
+# transmission-gate PMOS and the row joins the block's rail to the n-row's.
 set pmos_risers {}
 foreach exit $exits {
     lassign $exit net x y layer dir
@@ -796,30 +765,35 @@ proc clear_of {x risers} {
     }
     return 1
 }
-foreach side {1 -1} edge [list $row_left $row_right] nmos_edge [list $nmos_left $nmos_right] {
+set ground_x {}
+foreach side {1 -1} {
+    set edge 0.0
+    set nmos_edge 0.0
+    foreach instance $cplaced {
+        set x [lindex [abutment $instance] [expr {$side > 0 ? 0 : 2}]]
+        set edge [expr {$side * min($side * $edge, $side * $x)}]
+        if {[dict get $unit_info($instance) kind] eq "n"} {
+            set nmos_edge [expr {$side * min($side * $nmos_edge, $side * $x)}]
+        }
+    }
     set x [expr {$edge - $side * 2.6}]
     foreach port $cmfb_ports {
         while {![clear_of $x $pmos_risers]} {set x [expr {$x - $side * 0.4}]}
         set net [expr {$side > 0 ? $port : [mirror $port]}]
-        set y [expr {[info exists clock_of($net)] ? [clock_y $net] : [line_y $net]}]
-        via via3 $x $y
+        via via3 $x [level_y $net]
         lappend line_points([line_key $net $x]) $x
-        add_exit $net $x $y m4 1
+        add_exit $net $x [level_y $net] m4 1
         set x [expr {$x - $side * $line_pitch}]
     }
-    set ground_x [expr {$nmos_edge - $side * 1.95}]
-    vwire m1 $ground_x $cmfb_rail 0.0 0.4
-    lappend rail_x $ground_x
+    lappend ground_x [expr {$nmos_edge - $side * 1.95}]
+    vwire m1 [lindex $ground_x end] $cmfb_rail 0.0 0.4
 }
-set rail_x [lsort -real $rail_x]
-hwire m1 [lindex $rail_x 0] [lindex $rail_x end] $cmfb_rail 0.23
+hwire m1 {*}$ground_x $cmfb_rail 0.23
 
-# lines
 foreach key [array names line_points] {
-    set net [lindex [split $key /] 0]
-    set y [expr {[info exists clock_of($net)] ? [clock_y $net] : [line_y $net]}]
     set xs [lsort -real $line_points($key)]
-    hwire m3 [lindex $xs 0] [expr {max([lindex $xs end], [lindex $xs 0] + 0.5)}] $y 0.4
+    hwire m3 [lindex $xs 0] [expr {max([lindex $xs end], [lindex $xs 0] + 0.5)}] \
+        [level_y [lindex [split $key /] 0]] 0.4
 }
 
 # channel tracks; a mirrored pair of nets shares a track where the two do not overlap
