@@ -2,7 +2,6 @@ Sicapo converter, 16-sample coherent sine at 3/16 of the clock
 
 .include $ROOT/spice/sicapo.spice
 .include $ROOT/spice/front_mdac.spice
-.include $ROOT/spice/front_core.spice
 .include $ROOT/spice/flash_front.spice
 .include $ROOT/spice/stage_cell.spice
 .include $ROOT/spice/flash_back.spice

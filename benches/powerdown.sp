@@ -2,7 +2,6 @@ Sicapo power-down current with the clock held high and then low
 
 .include $ROOT/spice/sicapo.spice
 .include $ROOT/spice/front_mdac.spice
-.include $ROOT/spice/front_core.spice
 .include $ROOT/spice/flash_front.spice
 .include $ROOT/spice/stage_cell.spice
 .include $ROOT/spice/flash_back.spice

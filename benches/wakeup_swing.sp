@@ -3,7 +3,6 @@ Sicapo wake-up from a long power-down, input alternating +-0.78 V
 .param wake_case=1
 .include $ROOT/spice/sicapo.spice
 .include $ROOT/spice/front_mdac.spice
-.include $ROOT/spice/front_core.spice
 .include $ROOT/spice/flash_front.spice
 .include $ROOT/spice/stage_cell.spice
 .include $ROOT/spice/flash_back.spice
