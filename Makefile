@@ -11,7 +11,7 @@ CORNER ?= tt
 SAMPLES ?= 3
 PYTHON ?= python3
 
-.PHONY: all netlists logic layout plots converter bench mc test signoff clean
+.PHONY: all netlists logic layout plots converter bench mc test signoff crossings clean
 
 all: netlists logic build/stdcells.spice build/residue_input.spice build/core_residue_input.spice layout
 
@@ -101,6 +101,32 @@ signoff: $(CONFIGS:signoff/%.toml=signoff-%)
 
 signoff-%: all
 	signoff run signoff/$*.toml
+
+# Each block's shortest bench once at every crossing corner, outside CI. A bench runs its
+# corners in turn because its run folder is reused, and benches run side by side with -j.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' sim/crossing_corners.toml)
+CROSSING_BENCHES := bias front_loop stage_loop sampling plates thresholds mdac_mismatch
+CROSSING_CORE_BENCHES := core_residue
+
+crossings: $(CROSSING_BENCHES:%=crossing-sicapo-%) $(CROSSING_CORE_BENCHES:%=crossing-core-%)
+	$(PYTHON) scripts/results_table.py crossings doc/crossings.rst sim/crossings.toml sim/crossing_corners.toml \
+	  $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.csv))
+	$(PYTHON) scripts/results_table.py crossings doc/core_crossings.rst sim/core_crossings.toml \
+	  sim/crossing_corners.toml $(foreach bench,$(CROSSING_CORE_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.csv))
+
+crossing-sicapo-%: all
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim sim/crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
+	  cp build/signoff/crossings.sim.$*/spec/values.csv build/crossings/$*.$$corner.csv || exit 1; \
+	done
+
+crossing-core-%: all
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim sim/core_crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
+	  cp build/signoff/core_crossings.sim.$*/spec/values.csv build/crossings/$*.$$corner.csv || exit 1; \
+	done
 
 clean:
 	rm -rf build

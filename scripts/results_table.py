@@ -60,9 +60,9 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def table(config, values_path):
-    rows, corners = rows_and_corners(config)
-    values = read_values(values_path)
+def table(config, values, corners=None, only_run=False):
+    rows, all_corners = rows_and_corners(config)
+    corners = corners or all_corners
     name = os.path.splitext(os.path.basename(config))[0]
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | From | Status |",
              "|---|---|---|" + "---|" * len(corners) + "---|---|"]
@@ -79,6 +79,8 @@ def table(config, values_path):
             netlists.add(netlist)
             if not meets(row, value):
                 missed.append(corner)
+        if not judged and only_run:
+            continue
         if not judged:
             status = "not run"
         elif row.get("stretch"):
@@ -100,18 +102,39 @@ def replace_between_markers(text, content):
     return f"{head}{BEGIN}\n{content}\n{END}{tail}"
 
 
-def main():
-    arguments = sys.argv[1:]
-    if len(arguments) < 3 or len(arguments) % 2 == 0:
-        raise SystemExit("usage: results_table.py DOCUMENT CONFIG.toml VALUES.csv [CONFIG.toml VALUES.csv ...]")
-    document, pairs = arguments[0], arguments[1:]
+def merged_values(paths):
+    values = {}
+    for path in paths:
+        values.update(read_values(path))
+    return values
+
+
+def crossing_corners(path):
     try:
-        content = "\n\n".join(table(pairs[i], pairs[i + 1]) for i in range(0, len(pairs), 2))
-        with open(document) as text:
+        with open(path, "rb") as text:
+            return [corner["name"] for corner in tomllib.load(text)["corner"]]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read the corners of {path}: {error}") from error
+
+
+def main():
+    usage = ("usage: results_table.py readme DOCUMENT CONFIG.toml VALUES.csv [CONFIG.toml VALUES.csv ...]\n"
+             "       results_table.py crossings DOCUMENT CONFIG.toml CORNERS.toml VALUES.csv [VALUES.csv ...]")
+    arguments = sys.argv[1:]
+    try:
+        if len(arguments) >= 4 and arguments[0] == "readme" and len(arguments) % 2 == 0:
+            pairs = arguments[2:]
+            content = "\n\n".join(table(pairs[i], read_values(pairs[i + 1])) for i in range(0, len(pairs), 2))
+        elif len(arguments) >= 5 and arguments[0] == "crossings":
+            config, corners, paths = arguments[2], arguments[3], arguments[4:]
+            content = table(config, merged_values(paths), crossing_corners(corners), only_run=True)
+        else:
+            raise SystemExit(usage)
+        with open(arguments[1]) as text:
             updated = replace_between_markers(text.read(), content)
     except (TableError, OSError) as error:
         raise SystemExit(f"results_table.py: {error}")
-    with open(document, "w") as text:
+    with open(arguments[1], "w") as text:
         text.write(updated)
 
 

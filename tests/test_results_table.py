@@ -26,14 +26,14 @@ def test_rows_come_in_file_order_with_the_included_ones_first():
 
 
 def test_a_row_missed_at_either_corner_says_where():
-    lines = lines_of(results_table.table(f"{CASES}/project.toml", f"{CASES}/values.csv"))
+    lines = lines_of(results_table.table(f"{CASES}/project.toml", results_table.read_values(f"{CASES}/values.csv")))
     assert lines["gain"].endswith("| schematic | missed at ss_cold |")
     assert lines["error"].endswith("| extracted | missed at tt |")
     assert "| 84.9 | 71.5 |" in lines["gain"]
 
 
 def test_a_row_with_both_bounds_is_met_inside_them():
-    lines = lines_of(results_table.table(f"{CASES}/project.toml", f"{CASES}/values.csv"))
+    lines = lines_of(results_table.table(f"{CASES}/project.toml", results_table.read_values(f"{CASES}/values.csv")))
     assert "at least -20 and at most 20" in lines["skew"]
     assert lines["skew"].endswith("| met |")
 
@@ -55,3 +55,11 @@ def test_the_markers_must_be_there_once():
         results_table.replace_between_markers("no markers", "new")
     with pytest.raises(results_table.TableError):
         results_table.replace_between_markers(f"{begin}{end}{begin}{end}", "new")
+
+
+def test_crossings_keep_their_own_corners_and_the_rows_that_ran():
+    values = results_table.read_values(f"{CASES}/values.csv")
+    lines = lines_of(results_table.table(f"{CASES}/project.toml", values, ["ss_cold"], only_run=True))
+    assert set(lines) == {"Row", "gain", "error"}
+    assert lines["gain"].endswith("| missed at ss_cold |")
+    assert lines["error"].endswith("| met |")
