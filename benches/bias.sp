@@ -70,6 +70,7 @@ meas tran release_settled when error=0.01 fall=last
 meas tran pd_supply avg i(vdd_source) from=0.1u to=0.45u
 meas tran run_supply avg i(vdd_source) from=3.6u to=3.9u
 meas tran ib_front avg i(vsense_front) from=3.6u to=3.9u
+meas tran ib_stage avg i(vsense_s2) from=3.6u to=3.9u
 let outputs = i(vsense_front)+i(vsense_s2)+i(vsense_s3)+i(vsense_s4)+i(vsense_s5)+i(vsense_s6)+i(vsense_s7)
 meas tran outputs_total avg outputs from=3.6u to=3.9u
 meas tran vcm_final avg v(vcm) from=3.6u to=3.9u
@@ -80,6 +81,7 @@ let pre_us = (pre_fall-0.5u)*1e6
 let pd_supply_ua = -pd_supply*1e6
 let supply_ua = (-run_supply-outputs_total)*1e6
 let ib_front_ua = ib_front*1e6
+let ib_stage_ua = ib_stage*1e6
 let vcm_error_mv = (vcm_final-midpoint_final)*1e3
 set release_plot = $curplot
 
@@ -104,6 +106,7 @@ let pre_us = {$release_plot}.pre_us
 let vcm_v = {$release_plot}.vcm_final
 let vcm_error_mv = {$release_plot}.vcm_error_mv
 let ib_front_ua = {$release_plot}.ib_front_ua
+let ib_stage_ua = {$release_plot}.ib_stage_ua
 let supply_ua = {$release_plot}.supply_ua
 let pd_supply_ua = {$release_plot}.pd_supply_ua
 let vcm_phase_margin_deg = {$ac_plot}.vcm_phase_margin
@@ -116,6 +119,7 @@ echo "preset_fall_us = $&pre_us"
 echo "vcm_v = $&vcm_v"
 echo "vcm_error_mv = $&vcm_error_mv"
 echo "ib_front_ua = $&ib_front_ua"
+echo "ib_stage_ua = $&ib_stage_ua"
 echo "supply_ua = $&supply_ua"
 echo "pd_supply_ua = $&pd_supply_ua"
 .endc

@@ -1,188 +1,237 @@
-front MDAC op-amp loop gains in the amplify phase
+Sicapo front MDAC loop gains in the amplify phase, at zero and full-scale residue
 
-* supplies and references
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-rground vss 0 1
-vcommon common 0 0.9
-rcommon common vcm 1
-vreference reference 0 0.9
-rreference reference ref 1
+.include $ROOT/spice/front_core.spice
+.include $ROOT/spice/stage_cell.spice
+.include $ROOT/spice/dac_switch.spice
 
-* IBIAS is fed from its own rail so that supply_ua is the op-amp's current alone.
-vbias_rail bias_rail 0 {vdd}
-ibias bias_rail ibias 20u
+* residue is the differential output level at which the loops are read, and digit the
+* stage-1 digit, which sets the DAC through the comparator outputs as the flash would.
+* Comparator k, at (2k - 7) x 0.1 V, decided high where k <= digit + 3. The residues of
+* +-0.8 V are taken with the digits +-1, at the edge of the flash redundancy, because with
+* +-3 the operating point does not converge at ss_cold. The digit only sets which bottom
+* plates the references hold, and both hold them at AC ground for the differential loop.
+.param residue=0 digit=1
 
-* amplify phase
-vpha pha_source 0 {vdd}
-rpha pha_source pha 50
-vphr phr_source 0 0
-rphr phr_source phr 50
-vpre pre_source 0 0
-rpre pre_source pre 50
-vpd pd_source 0 0
-rpd pd_source pd 50
+VDDA vdda_source 0 {vdd}
+RDDA vdda_source vdda 1
+RSSA vssa 0 1
+VREFP vrefp_source 0 dc 1.3 ac 0
+RREFP vrefp_source vrefp 1
+VREFN vrefn_source 0 dc 0.5 ac 0
+RREFN vrefn_source vrefn 1
+VPD pd_source 0 0
+RPD pd_source pd 50
 
-xfront inp inn outp outn vcm ibias pha phr pre pd vdd vss ota_front
+* stage 1 amplifies and stage 2 samples
+VHIGH high_source 0 {vddd}
+VLOW low_source 0 0
+RPH1 low_source ph1 50
+RPH1B high_source ph1b 50
+RPH1E low_source ph1e 50
+RPH2 high_source ph2 50
+RPH2B low_source ph2b 50
+RPH2E high_source ph2e 50
+RLAT1 low_source lat1 50
 
-* feedback, DAC and summing-node network of each side
-xfeedback_p outp sum_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xdac1_p sum_p ref sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xdac2_p sum_p ref sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xdac3_p sum_p ref sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-cparasitic_p sum_p vss 0.3p
-cload_p outp vss 0.6p
-xfeedback_n outn sum_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xdac1_n sum_n ref sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xdac2_n sum_n ref sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-xdac3_n sum_n ref sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
-cparasitic_n sum_n vss 0.3p
-cload_n outn vss 0.6p
+* comparator outputs of the stage-1 flash
+VC1 above1 0 {vddd*(digit+3 >= 1)}
+VC1B below1 0 {vddd*(digit+3 < 1)}
+VC2 above2 0 {vddd*(digit+3 >= 2)}
+VC2B below2 0 {vddd*(digit+3 < 2)}
+VC3 above3 0 {vddd*(digit+3 >= 3)}
+VC3B below3 0 {vddd*(digit+3 < 3)}
+VC4 above4 0 {vddd*(digit+3 >= 4)}
+VC4B below4 0 {vddd*(digit+3 < 4)}
+VC5 above5 0 {vddd*(digit+3 >= 5)}
+VC5B below5 0 {vddd*(digit+3 < 5)}
+VC6 above6 0 {vddd*(digit+3 >= 6)}
+VC6B below6 0 {vddd*(digit+3 < 6)}
+RC1P above1 c1p 50
+RC1N below1 c1n 50
+RC1PB below1 c1pb 50
+RC1NB above1 c1nb 50
+RC2P above2 c2p 50
+RC2N below2 c2n 50
+RC2PB below2 c2pb 50
+RC2NB above2 c2nb 50
+RC3P above3 c3p 50
+RC3N below3 c3n 50
+RC3PB below3 c3pb 50
+RC3NB above3 c3nb 50
+RC4P above4 c4p 50
+RC4N below4 c4n 50
+RC4PB below4 c4pb 50
+RC4NB above4 c4nb 50
+RC5P above5 c5p 50
+RC5N below5 c5n 50
+RC5PB below5 c5pb 50
+RC5NB above5 c5nb 50
+RC6P above6 c6p 50
+RC6N below6 c6n 50
+RC6PB below6 c6pb 50
+RC6NB above6 c6nb 50
 
-* The summing nodes get their DC level through 1e15 ohm across each feedback
-* capacitor, which acts below 1 mHz and leaves the capacitive feedback factor
-* alone at 1 Hz, where the DC loop gain is read.
-rdc_p outp sum_p 1e15
-rdc_n outn sum_n 1e15
+* The bootstrapped sampling switches around the core are open while it amplifies and are
+* left out. Those of the feedback plates would add about 12 fF of junction to each output
+* through the feedback switch, about 1% of its load.
+XBIAS pd vrefp vrefn vcm pre ibf_out ib2 ib3 ib4 ib5 ib6 ib7 vdda vssa bias
+VSENSE ibf_out ibf 0
+XCORE bfp b1p b2p b3p bfn b1n b2n b3n o1p o1n vrefp vrefn vcm ibf
++ ph1 ph1b ph1e ph2 ph2b
++ c1p c1n c1pb c1nb c2p c2n c2pb c2nb c3p c3n c3pb c3nb
++ c4p c4n c4pb c4nb c5p c5n c5pb c5nb c6p c6n c6pb c6nb
++ pre pd vdda vssa front_core
 
-* The CMFB node has only capacitors on it in the amplify phase. The refresh
-* leaves OUTcm - CMC = VCM - IBIAS across the sampling capacitors, so a source
-* with that value holds the node through 1 Gohm, which acts below 1 kHz.
-bcm_hold cm_hold 0 v = v(ibias) + 0.5*(v(outp) + v(outn)) - v(vcm)
-rcm_hold cm_hold xfront.cmc 1e9
+XS2 o1p o1n o2p o2n vrefp vrefn vcm ib2 ph2 ph2b ph2e ph1 ph1b lat1 pre pd q2h q2l vdda vssa stage_cell side=9.85
 
-* loop-break probes
-* The internal loops are broken at the metal links of the cell, reached by
-* hierarchical node names. Each voltage source replaces its link, and each
-* current source drives the load side of the break.
-vloop_p inp sum_p dc 0 ac 0
-vloop_n inn sum_n dc 0 ac 0
-iloop_p 0 inp dc 0 ac 0
-iloop_n 0 inn dc 0 ac 0
-vcmfb xfront.cmg xfront.cmc dc 0 ac 0
-icmfb 0 xfront.cmg dc 0 ac 0
-vnboost_p xfront.gnp xfront.nb_outp dc 0 ac 0
-vnboost_n xfront.gnn xfront.nb_outn dc 0 ac 0
-inboost_p 0 xfront.gnp dc 0 ac 0
-inboost_n 0 xfront.gnn dc 0 ac 0
-vpboost_p xfront.gpp xfront.pb_outp dc 0 ac 0
-vpboost_n xfront.gpn xfront.pb_outn dc 0 ac 0
-ipboost_p 0 xfront.gpp dc 0 ac 0
-ipboost_n 0 xfront.gpn dc 0 ac 0
+* idle bias outputs end in diodes like the op-amps' inputs
+XMD3 ib3 ib3 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD4 ib4 ib4 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD5 ib5 ib5 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD6 ib6 ib6 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* The nodes of stage 1 that hold charge only are set for the operating point through
+* 1e15 H, which is a short at DC and leaves the circuit alone from 1 Hz up. Each summing
+* node is held half the residue away from its output, so the op-amp settles to that
+* output swing. The CMFB node takes the level that the refresh leaves on its capacitors,
+* OUTcm - CMC = VCM - IBIAS. The CMFB node of stage 2, whose op-amp is reset and drives
+* nothing that stage 1 sees, takes the same level through 1 Gohm, because the operating
+* point does not converge at ss_cold with it held harder.
+VHOLDP hold_p xcore.sp {residue/2}
+LHOLDP o1p hold_p 1e15
+VHOLDN hold_n xcore.sn {-residue/2}
+LHOLDN o1n hold_n 1e15
+BHOLD1 cmfb1 0 v = v(ibf) + 0.5*(v(o1p) + v(o1n)) - v(vcm)
+LHOLD1 cmfb1 xcore.xota.cmc 1e15
+BHOLD2 cmfb2 0 v = v(ib2) + 0.5*(v(o2p) + v(o2n)) - v(vcm)
+RHOLD2 cmfb2 xs2.xota.ctrl 1e9
+
+* loop probes
+* The differential loop has no link to break. Its DC loop gain comes from the closed-loop
+* gain from the references to the outputs, whose ideal value is exactly minus the digit
+* because the four units of a side are equal. Its crossover and phase margin come from
+* the two-port that current injections at the summing nodes and at the outputs give,
+* taken as an op-amp that passes nothing back. The CMFB and booster loops are broken at
+* the metal links of the op-amp: each link is shunted by a voltage source, with a current
+* source on its op-amp side.
+ISUMP 0 xcore.sp dc 0 ac 0
+ISUMN 0 xcore.sn dc 0 ac 0
+IOUTP 0 o1p dc 0 ac 0
+IOUTN 0 o1n dc 0 ac 0
+VCMFB xcore.xota.cmg xcore.xota.cmc dc 0 ac 0
+ICMFB 0 xcore.xota.cmg dc 0 ac 0
+VNBOOSTP xcore.xota.gnp xcore.xota.nb_outp dc 0 ac 0
+VNBOOSTN xcore.xota.gnn xcore.xota.nb_outn dc 0 ac 0
+INBOOSTP 0 xcore.xota.gnp dc 0 ac 0
+INBOOSTN 0 xcore.xota.gnn dc 0 ac 0
+VPBOOSTP xcore.xota.gpp xcore.xota.pb_outp dc 0 ac 0
+VPBOOSTN xcore.xota.gpn xcore.xota.pb_outn dc 0 ac 0
+IPBOOSTP 0 xcore.xota.gpp dc 0 ac 0
+IPBOOSTN 0 xcore.xota.gpn dc 0 ac 0
+
+* The reference has a second, zero-current operating point, and its start-up acts only in
+* a transient. 10 Gohm from the supply to its NMOS diode keeps the operating point off
+* that branch, and the 0.1 nA that it adds moves the bias currents by 2e-5.
+RSTART vdda xbias.vbn 1e10
+
+* Each AC analysis repeats the operating point, which takes most of the run. The -0.8 V
+* residue is the mirror image of +0.8 V, so the internal loops are read at zero and +0.8 V.
+* The sweeps start at 100 Hz, below the dominant pole of the loop near 3 kHz and clear of
+* the junction conductance that the simulator adds at each capacitive node.
+.option klu
 .control
 set num_threads=1
-save vsupply#branch inp inn sum_p sum_n vloop_p#branch vloop_n#branch
-+ xfront.cmg xfront.cmc vcmfb#branch
-+ xfront.gnp xfront.gnn xfront.nb_outp xfront.nb_outn vnboost_p#branch vnboost_n#branch
-+ xfront.gpp xfront.gpn xfront.pb_outp xfront.pb_outn vpboost_p#branch vpboost_n#branch
-op
-let supply_ua = -1e6*vsupply#branch
-echo "supply_ua = $&supply_ua"
+set wr_singlescale
+save xcore.sp xcore.sn o1p o1n vrefp vrefn
++ xcore.xota.cmg xcore.xota.cmc vcmfb#branch
++ xcore.xota.gnp xcore.xota.gnn xcore.xota.nb_outp xcore.xota.nb_outn
++ vnboostp#branch vnboostn#branch
++ xcore.xota.gpp xcore.xota.gpn xcore.xota.pb_outp xcore.xota.pb_outn
++ vpboostp#branch vpboostn#branch
 
-* Each loop is swept twice, once driven by its probe's voltage source and once
-* by its current source, and the two are combined as
-* T = (Tv*Ti - 1)/(Tv + Ti + 2). Side n is driven at 180 degrees for the
-* differential loops and in phase for the common-mode ones.
-
-* differential loop
-alter @vloop_p[acmag] = 1
-alter @vloop_n[acmag] = 1
-alter @vloop_n[acphase] = 180
-ac dec 20 1 10g
-let tv = -(v(sum_p) - v(sum_n))/(v(inp) - v(inn))
-set voltage_run = $curplot
-alter @vloop_p[acmag] = 0
-alter @vloop_n[acmag] = 0
-alter @iloop_p[acmag] = 1
-alter @iloop_n[acmag] = 1
-alter @iloop_n[acphase] = 180
-ac dec 20 1 10g
-let ia = vloop_p#branch - vloop_n#branch
-let ti = ia/(2 - ia)
-let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-let t_db = db(t)
-let t_phase = 180/pi*cph(t)
-let dc_gain_db = t_db[0]
-echo "dc_gain_db = $&dc_gain_db"
-let ugf = 0
-meas ac ugf when t_db=0 fall=1 > /dev/null
-if ugf > 0
-  meas ac phase find t_phase at=ugf > /dev/null
-  let phase_margin_deg = 180 + phase
-  let ugf_mhz = ugf/1e6
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "ugf_mhz = $&ugf_mhz"
-end
-alter @iloop_p[acmag] = 0
-alter @iloop_n[acmag] = 0
-
-* common-mode loop through the cmfb
-alter @vcmfb[acmag] = 1
-ac dec 20 1 10g
-let tv = -v(xfront.cmc)/v(xfront.cmg)
-set voltage_run = $curplot
-alter @vcmfb[acmag] = 0
-alter @icmfb[acmag] = 1
-ac dec 20 1 10g
-let ia = vcmfb#branch
-let ti = ia/(1 - ia)
-let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-let t_db = db(t)
-let t_phase = 180/pi*cph(t)
-let ugf = 0
-meas ac ugf when t_db=0 fall=1 > /dev/null
-if ugf > 0
-  meas ac phase find t_phase at=ugf > /dev/null
-  let cm_phase_margin_deg = 180 + phase
-  echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
-end
-alter @icmfb[acmag] = 0
-
-* booster loops, worst of four
-setplot const
-let booster_margin = 360
-let booster_crossings = 0
-foreach kind n p
-  foreach mode 180 0
-    alter @v{$kind}boost_p[acmag] = 1
-    alter @v{$kind}boost_n[acmag] = 1
-    alter @v{$kind}boost_n[acphase] = $mode
-    ac dec 20 1 10g
-    let sign = cos(pi*$mode/180)
-    let tv = -(v(xfront.{$kind}b_outp) + sign*v(xfront.{$kind}b_outn))/(v(xfront.g{$kind}p) + sign*v(xfront.g{$kind}n))
-    set voltage_run = $curplot
-    alter @v{$kind}boost_p[acmag] = 0
-    alter @v{$kind}boost_n[acmag] = 0
-    alter @v{$kind}boost_n[acphase] = 0
-    alter @i{$kind}boost_p[acmag] = 1
-    alter @i{$kind}boost_n[acmag] = 1
-    alter @i{$kind}boost_n[acphase] = $mode
-    ac dec 20 1 10g
-    let sign = cos(pi*$mode/180)
-    let ia = v{$kind}boost_p#branch + sign*v{$kind}boost_n#branch
-    let ti = ia/(2 - ia)
-    let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-    let t_db = db(t)
-    let t_phase = 180/pi*cph(t)
-    let ugf = 0
-    meas ac ugf when t_db=0 fall=1 > /dev/null
-    if ugf > 0
-      meas ac phase find t_phase at=ugf > /dev/null
-      let const.booster_crossings = const.booster_crossings + 1
-      if 180 + phase < const.booster_margin
-        let const.booster_margin = 180 + phase
-      end
-    end
-    alter @i{$kind}boost_p[acmag] = 0
-    alter @i{$kind}boost_n[acmag] = 0
-    alter @i{$kind}boost_n[acphase] = 0
+foreach index 1 2 3
+  if $index = 1
+    set case = minus
+    alterparam residue=-0.8
+    alterparam digit=-1
   end
-end
-setplot const
-if booster_crossings = 4
-  let booster_phase_margin_deg = booster_margin
-  echo "booster_phase_margin_deg = $&booster_phase_margin_deg"
+  if $index = 2
+    set case = zero
+    alterparam residue=0
+    alterparam digit=1
+  end
+  if $index = 3
+    set case = plus
+    alterparam residue=0.8
+    alterparam digit=1
+  end
+  reset
+
+  * operating point, checked by the post script
+  op
+  let output_v = v(o1p) - v(o1n)
+  let input_v = v(xcore.sp) - v(xcore.sn)
+  let bias_a = i(vsense)
+  wrdata loop_{$case}_op.dat output_v input_v bias_a
+
+  * differential loop, closed, driven from the references
+  alter @vrefp[acmag] = 0.5
+  alter @vrefn[acmag] = 0.5
+  alter @vrefn[acphase] = 180
+  ac dec 20 100 10g
+  wrdata loop_{$case}_closed.dat v(vrefp) v(vrefn) v(o1p) v(o1n)
+  alter @vrefp[acmag] = 0
+  alter @vrefn[acmag] = 0
+  alter @vrefn[acphase] = 0
+
+  * differential loop, driven at the summing nodes and then at the outputs
+  foreach node sum out
+    alter @i{$node}p[acmag] = 1
+    alter @i{$node}n[acmag] = 1
+    alter @i{$node}n[acphase] = 180
+    ac dec 20 100 10g
+    wrdata loop_{$case}_{$node}.dat v(xcore.sp) v(xcore.sn) v(o1p) v(o1n)
+    alter @i{$node}p[acmag] = 0
+    alter @i{$node}n[acmag] = 0
+    alter @i{$node}n[acphase] = 0
+  end
+
+  if $index = 1
+    continue
+  end
+
+  * CMFB loop
+  alter @vcmfb[acmag] = 1
+  ac dec 20 100 10g
+  wrdata loop_{$case}_cmfb_voltage.dat v(xcore.xota.cmg) v(xcore.xota.cmc)
+  alter @vcmfb[acmag] = 0
+  alter @icmfb[acmag] = 1
+  ac dec 20 100 10g
+  wrdata loop_{$case}_cmfb_current.dat vcmfb#branch
+  alter @icmfb[acmag] = 0
+
+  * booster loops, each driven differentially and in common mode
+  foreach kind n p
+    foreach mode 180 0
+      alter @v{$kind}boostp[acmag] = 1
+      alter @v{$kind}boostn[acmag] = 1
+      alter @v{$kind}boostn[acphase] = $mode
+      ac dec 20 100 10g
+      wrdata loop_{$case}_{$kind}boost{$mode}_voltage.dat v(xcore.xota.g{$kind}p) v(xcore.xota.g{$kind}n) v(xcore.xota.{$kind}b_outp) v(xcore.xota.{$kind}b_outn)
+      alter @v{$kind}boostp[acmag] = 0
+      alter @v{$kind}boostn[acmag] = 0
+      alter @v{$kind}boostn[acphase] = 0
+      alter @i{$kind}boostp[acmag] = 1
+      alter @i{$kind}boostn[acmag] = 1
+      alter @i{$kind}boostn[acphase] = $mode
+      ac dec 20 100 10g
+      wrdata loop_{$case}_{$kind}boost{$mode}_current.dat v{$kind}boostp#branch v{$kind}boostn#branch
+      alter @i{$kind}boostp[acmag] = 0
+      alter @i{$kind}boostn[acmag] = 0
+      alter @i{$kind}boostn[acphase] = 0
+    end
+  end
 end
 .endc
 .end

@@ -1,16 +1,31 @@
 stage op-amp loop stability in the amplify phase
 .param inject_dm_v=1 inject_dm_i=0 inject_cm_v=0 force_cm=0 link=1e7
 
-vdd vdd 0 {vdd}
-vcm_source vcm_ideal 0 0.9
-rcm vcm_ideal vcm 1
+vdd_source vdd_ideal 0 {vdd}
+rvdd vdd_ideal vdd 1
 vpha_source pha_ideal 0 {vdd}
 rpha pha_ideal pha 50
+vpd_source pd_ideal 0 0
+rpd pd_ideal pd 50
+vrefp_source vrefp_ideal 0 1.3
+rrefp vrefp_ideal vrefp 1
+vrefn_source vrefn_ideal 0 0.5
+rrefn vrefn_ideal vrefn 1
 
-.subckt loop_case vdd vcm pha ibias_value=10u unit_side=9.85 next_side=13.99 next_extra=170f
-rvdd vdd vdd_local 1
-ibias vdd_local ibias {ibias_value}
-xamp inp inn outp outn vcm ibias pha 0 0 0 vdd_local 0 ota_stage
+* Each op-amp takes its own output of the bias cell, and VCM comes from its buffer.
+xbias pd vrefp vrefn vcm pre ib_front ib_s2 ib_s3 ib_s4 ib_s5 ib_s6 ib_s7 vdd 0 bias
+xload_front ib_front ib_front 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 m=1
+xload_s5 ib_s5 ib_s5 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
+xload_s6 ib_s6 ib_s6 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 m=1
+
+* The reference has a second, zero-current operating point, and its start-up acts only in
+* a transient. 10 Gohm from the supply to its NMOS diode keeps the operating point off
+* that branch, and the 0.1 nA that it adds moves the bias currents by 2e-5.
+rstart vdd xbias.vbn 1e10
+
+.subckt loop_case vdd vcm pha ibias unit_side=9.85 next_side=13.99 next_extra=170f
+vsense ibias ibias_amp 0
+xamp inp inn outp outn vcm ibias_amp pha 0 0 0 vdd 0 ota_stage
 
 * probes at the outputs
 vprobe_p outp_load outp dc 0 ac {inject_dm_v/2+inject_cm_v}
@@ -43,13 +58,20 @@ vforce forced servo_held dc 0 ac {force_cm}
 rlink forced xamp.ctrl {link}
 .ends
 
-xstage2 vdd vcm pha loop_case ibias_value=10u unit_side=9.85 next_side=13.99 next_extra=170f
-xstage3 vdd vcm pha loop_case ibias_value=10u unit_side=9.85 next_side=9.85 next_extra=170f
-xstage4 vdd vcm pha loop_case ibias_value=5u unit_side=6.92 next_side=9.85 next_extra=170f
-xstage7 vdd vcm pha loop_case ibias_value=5u unit_side=6.92 next_side=0.01 next_extra=160f
+xstage2 vdd vcm pha ib_s2 loop_case unit_side=9.85 next_side=13.99 next_extra=170f
+xstage3 vdd vcm pha ib_s3 loop_case unit_side=9.85 next_side=9.85 next_extra=170f
+xstage4 vdd vcm pha ib_s4 loop_case unit_side=6.92 next_side=9.85 next_extra=170f
+xstage7 vdd vcm pha ib_s7 loop_case unit_side=6.92 next_side=0.01 next_extra=160f
 
 .control
 set num_threads=1
+op
+foreach case 2 3 4 7
+  let current = 1e6*i(v.xstage{$case}.vsense)
+  echo "ibias_stage{$case}_ua = $&current"
+end
+let vcm_v = v(vcm)
+echo "vcm_v = $&vcm_v"
 save v(xstage2.outp) v(xstage2.outn) v(xstage2.outp_load) v(xstage2.outn_load) v(xstage2.xamp.ctrl) i(v.xstage2.vprobe_p) i(v.xstage2.vprobe_n)
 save v(xstage3.outp) v(xstage3.outn) v(xstage3.outp_load) v(xstage3.outn_load) v(xstage3.xamp.ctrl) i(v.xstage3.vprobe_p) i(v.xstage3.vprobe_n)
 save v(xstage4.outp) v(xstage4.outn) v(xstage4.outp_load) v(xstage4.outn_load) v(xstage4.xamp.ctrl) i(v.xstage4.vprobe_p) i(v.xstage4.vprobe_n)
@@ -191,6 +213,8 @@ foreach case 2 3 4 7
   echo "cm_phase_margin_stage{$case}_deg = $&margin"
   let margin = ugf$case/1e6
   echo "ugf_stage{$case}_mhz = $&margin"
+  let margin = dc$case
+  echo "dc_gain_stage{$case}_db = $&margin"
 end
 .endc
 .end
