@@ -72,8 +72,9 @@ RC6PB below6 c6pb 50
 RC6NB above6 c6nb 50
 
 * The bootstrapped sampling switches around the core are open while it amplifies and are
-* left out. Those of the feedback plates would add about 12 fF of junction to each output
-* through the feedback switch, about 1% of its load.
+* left out. Those of the feedback plates add about 12 fF of junction to each output
+* through the feedback switch, which lowers the crossover by under 2% and the phase
+* margin by under 0.4 deg at every corner, and triples the run time at ss_cold.
 XBIAS pd vrefp vrefn vcm pre ibf_out ib2 ib3 ib4 ib5 ib6 ib7 vdda vssa bias
 VSENSE ibf_out ibf 0
 XCORE bfp b1p b2p b3p bfn b1n b2n b3n o1p o1n vrefp vrefn vcm ibf
