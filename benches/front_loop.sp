@@ -83,6 +83,23 @@ XCORE bfp b1p b2p b3p bfn b1n b2n b3n o1p o1n vrefp vrefn vcm ibf
 + c4p c4n c4pb c4nb c5p c5n c5pb c5nb c6p c6n c6pb c6nb
 + pre pd vdda vssa front_core
 
+* estimated wiring of the schematic core
+* Each summing node takes the plan's 0.3 pF of wiring and junctions, less the 15 fF of
+* junction that its top-plate switch already carries, and each bottom plate its metal 3
+* and a share of the wire to its switches. The drawn core carries about half of this.
+CWSP xcore.sp vssa 285f
+CWSN xcore.sn vssa 285f
+CWOP o1p vssa 80f
+CWON o1n vssa 80f
+CWBFP bfp vssa 15f
+CWB1P b1p vssa 15f
+CWB2P b2p vssa 15f
+CWB3P b3p vssa 15f
+CWBFN bfn vssa 15f
+CWB1N b1n vssa 15f
+CWB2N b2n vssa 15f
+CWB3N b3n vssa 15f
+
 XS2 o1p o1n o2p o2n vrefp vrefn vcm ib2 ph2 ph2b ph2e ph1 ph1b lat1 pre pd q2h q2l vdda vssa stage_cell side=9.85
 
 * idle bias outputs end in diodes like the op-amps' inputs

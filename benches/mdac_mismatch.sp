@@ -1,7 +1,6 @@
 Sicapo stage-1 MDAC gain error and offset under mismatch, loaded by stage 2
 
 .include $ROOT/spice/front_mdac.spice
-.include $ROOT/spice/front_core.spice
 .include $ROOT/spice/stage_cell.spice
 .include $ROOT/spice/dac_switch.spice
 .include $ROOT/spice/clock_gen.spice

@@ -13,6 +13,10 @@ PROBES = 12
 THRESHOLDS = np.array([-0.5, -0.3, -0.1, 0.1, 0.3, 0.5])
 GAIN = 4
 
+# Stage 2's top-plate switch kicks the stage-1 outputs as the early phase falls, so the
+# residue is read this long before that edge.
+READ_AHEAD = 1e-9
+
 COMPARATORS = [f"q{i}" for i in range(1, 7)]
 
 
@@ -25,7 +29,7 @@ def amplify_ends(time, data, samples):
     ends = measure.falling_edges(time, data["ph2e"])
     if len(ends) == 0 or ends[-1] <= samples[-1]:
         raise measure.MeasureError("the record ends before the last amplify phase")
-    return np.array([ends[np.searchsorted(ends, instant)] for instant in samples])
+    return np.array([ends[np.searchsorted(ends, instant)] for instant in samples]) - READ_AHEAD
 
 
 def residue_errors(time, data, samples, ends, digits):

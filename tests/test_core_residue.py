@@ -112,3 +112,13 @@ def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         post.measure_core_residue()
+
+
+def test_residue_is_read_just_before_the_early_phase_falls():
+    time = np.linspace(0, 300e-9, 3001)
+    early = np.where((time % 100e-9) < 50e-9, 1.8, 0.0)
+    data = {"ph2e": early}
+    samples = np.array([20e-9, 120e-9])
+    ends = residue_post.amplify_ends(time, data, samples)
+    assert ends == pytest.approx([50e-9 - residue_post.READ_AHEAD, 150e-9 - residue_post.READ_AHEAD], abs=0.2e-9)
+    assert residue_post.READ_AHEAD == pytest.approx(1e-9)
