@@ -55,8 +55,10 @@ XMD6 ib6 ib6 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 
-* KLU and the default tolerance keep the run within its CPU budget
-.option klu reltol=1e-3
+* KLU and the default tolerance keep the run within its CPU budget. The charge tolerance is
+* tightened from its default of 10 fC, which on the comparators' femtofarad nodes let ngspice
+* step 0.2 ns through a latch decision and decide inputs of 30 mV wrongly.
+.option klu reltol=1e-3 chgtol=1e-15
 .tran 0.1n 8.9u 0 2n
 
 .control

@@ -1,0 +1,87 @@
+Sicapo stage-1 sampling instants of the MDAC and the flash
+
+.include $ROOT/spice/front_mdac.spice
+.include $ROOT/spice/front_core.spice
+.include $ROOT/spice/flash_front.spice
+.include $ROOT/spice/stage_cell.spice
+.include $ROOT/spice/dac_switch.spice
+.include $ROOT/spice/clock_gen.spice
+.include $ROOT/build/stdcells.spice
+
+* Sample n is taken on the falling clock edge at 100 ns + n x 100 ns. Samples 8 and 9 hold
+* the DC levels that calibrate the MDAC's residue and the flash's plates. From sample 10 on,
+* a full-scale sine at half the clock rate crosses zero near each sampling edge, rising and
+* falling in turn, so each held value gives that network's sampling instant. The first
+* samples are left to the wake-up, because VCM still moves the reset switches' resistance
+* at ss_cold.
+.param period=100n
+.param amplitude=0.8
+.param level=0.04
+.param crossing_delay=1n
+.param sine_start={10*period + 10n}
+.param sine_phase={-180*(period - 10n + crossing_delay)/period}
+
+VDDA vdda_source 0 {vdd}
+RDDA vdda_source vdda 1
+VDDD vddd_source 0 {vddd}
+RDDD vddd_source vddd 1
+RSSA vssa 0 1
+RSSD vssd 0 1
+VREFP vrefp_source 0 1.3
+RREFP vrefp_source vrefp 1
+VREFN vrefn_source 0 0.5
+RREFN vrefn_source vrefn 1
+
+* input driver, 25 ohm a side, moving 10 ns after a sampling edge
+* The sine source holds its starting value until it starts, and the level sources take
+* that value off.
+.param held={amplitude/2*sin(sine_phase*3.14159265358979/180)}
+VINPDC inp_level 0 pwl(0 {0.9 - held} {8*period + 10n} {0.9 - held} {8*period + 12n} {0.9 - held - level/2}
++ {9*period + 10n} {0.9 - held - level/2} {9*period + 12n} {0.9 - held + level/2}
++ {sine_start} {0.9 - held + level/2} {sine_start + 2n} 0.9)
+VINNDC inn_level 0 pwl(0 {0.9 + held} {8*period + 10n} {0.9 + held} {8*period + 12n} {0.9 + held + level/2}
++ {9*period + 10n} {0.9 + held + level/2} {9*period + 12n} {0.9 + held - level/2}
++ {sine_start} {0.9 + held - level/2} {sine_start + 2n} 0.9)
+VINPAC inp_source inp_level sin(0 {amplitude/2} {1/(2*period)} {sine_start} 0 {sine_phase})
+VINNAC inn_source inn_level sin(0 {-amplitude/2} {1/(2*period)} {sine_start} 0 {sine_phase})
+RINP inp_source inp 25
+RINN inn_source inn 25
+
+* clock through 50 ohm with 100 ps edges, high first
+VCLK clk_source 0 pulse(0 {vddd} 50n 100p 100p 49.9n {period})
+RCLK clk_source clk 50
+VPD pd 0 pulse({vddd} 0 100n 100p 100p 1 2)
+
+XCLOCK clk pd ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 clkl vddd vssd clock_gen
+XBIAS pd vrefp vrefn vcm pre ibf ib2 ib3 ib4 ib5 ib6 ib7 vdda vssa bias
+XFRONT inp inn o1p o1n vrefp vrefn vcm ibf ph1 ph1b ph1e ph2 ph2b
++ c1p c1n c1pb c1nb c2p c2n c2pb c2nb c3p c3n c3pb c3nb
++ c4p c4n c4pb c4nb c5p c5n c5pb c5nb c6p c6n c6pb c6nb
++ pre pd vdda vssa front_mdac
+XFLASH inp inn vrefp vrefn vcm ph1 ph1b ph1e ph2 ph2b lat2
++ c1p c1n c1pb c1nb c2p c2n c2pb c2nb c3p c3n c3pb c3nb
++ c4p c4n c4pb c4nb c5p c5n c5pb c5nb c6p c6n c6pb c6nb
++ q1 q2 q3 q4 q5 q6 pd vdda vssa flash_front
+XS2 o1p o1n o2p o2n vrefp vrefn vcm ib2 ph2 ph2b ph2e ph1 ph1b lat1 pre pd q2h q2l vdda vssa stage_cell side=9.85
+
+* stage 2's idle bias outputs end in diodes like the op-amps' inputs
+XMD3 ib3 ib3 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD4 ib4 ib4 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD5 ib5 ib5 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD6 ib6 ib6 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.option klu reltol=1e-3
+.tran 0.1n {14*period + 60n} 0 2n
+
+.control
+set num_threads=1
+save v(inp_source) v(inn_source) v(ph1e) v(ph2e) v(o1p) v(o1n)
++ v(xflash.xs1.tn) v(xflash.xs1.tp) v(xflash.xs2.tn) v(xflash.xs2.tp) v(xflash.xs3.tn) v(xflash.xs3.tp)
++ v(xflash.xs4.tn) v(xflash.xs4.tp) v(xflash.xs5.tn) v(xflash.xs5.tp) v(xflash.xs6.tn) v(xflash.xs6.tp)
+run
+wrdata sampling.dat v(inp_source) v(inn_source) v(ph1e) v(ph2e) v(o1p) v(o1n)
++ v(xflash.xs1.tn) v(xflash.xs1.tp) v(xflash.xs2.tn) v(xflash.xs2.tp) v(xflash.xs3.tn) v(xflash.xs3.tp)
++ v(xflash.xs4.tn) v(xflash.xs4.tp) v(xflash.xs5.tn) v(xflash.xs5.tp) v(xflash.xs6.tn) v(xflash.xs6.tp)
+.endc
+.end

@@ -2,12 +2,13 @@
 
 Sicapo is a 10-bit, 10 MS/s pipelined ADC hard macro for SKY130 at 1.8 V. It digitises one
 shaped calorimeter channel with a 1.6 Vpp differential input. The first stage samples the
-input directly, with no sample-and-hold: a 2.5-bit MDAC and a six-comparator flash sample the
-same input through bootstrapped switches of one size, each loaded by 250 fF, so the two paths
-share their time constant. The flash thresholds come from the comparators' input coupling
-capacitors, and no resistor string is used anywhere. Six copies of one 1.5-bit stage cell and
-a 2-bit flash follow. The conversion logic aligns the stage digits and adds them with
-redundant-digit correction. Nothing is trimmed.
+input directly, with no sample-and-hold: a 2.5-bit MDAC and a six-comparator flash sample
+the same input through bootstrapped switches of one size, each loaded by 250 fF, and through
+top-plate switches scaled to their plates, so the two paths sample at the same instant. The
+flash thresholds come from the comparators' input coupling capacitors, and no resistor
+string is used anywhere. Six copies of one 1.5-bit stage cell and a 2-bit flash follow. The
+conversion logic aligns the stage digits and adds them with redundant-digit correction.
+Nothing is trimmed.
 
 ```
  INP/INN ─┬─ boot switches ─ front MDAC (x4) ─ stage 2 ─ stage 3 ─ stage 4 … stage 7 ─ flash 8
@@ -114,7 +115,9 @@ Every NMOS switch that passes a level near mid-supply (VCM, the summing nodes, t
 zero-digit short) is a low-threshold device, because a standard device with its source
 near 0.9 V barely conducts at 1.71 V and -20 C. The stage-1 summing-node switches are
 60 um wide: the moving input drives 1 pF of sampling current through them, and their
-resistance delays the sample.
+resistance delays the sample. Each flash comparator's top-plate switch is a scaled copy of
+them, two devices of about one finger's width in series, so that each plate samples when the
+summing nodes do at every corner.
 
 A comparator whose threshold is t samples the input on a sampling capacitor Ca a side and
 holds a threshold capacitor Cb a side whose bottom plate steps by the reference difference
