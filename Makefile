@@ -109,9 +109,9 @@ CROSSING_BENCHES := bias front_loop stage_loop sampling plates thresholds mdac_m
 CROSSING_CORE_BENCHES := core_residue
 
 crossings: $(CROSSING_BENCHES:%=crossing-sicapo-%) $(CROSSING_CORE_BENCHES:%=crossing-core-%)
-	$(PYTHON) scripts/results_table.py crossings doc/crossings.rst sim/crossings.toml sim/crossing_corners.toml \
+	$(PYTHON) scripts/results_table.py crossings doc/crossings.md sim/crossings.toml sim/crossing_corners.toml \
 	  $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.csv))
-	$(PYTHON) scripts/results_table.py crossings doc/core_crossings.rst sim/core_crossings.toml \
+	$(PYTHON) scripts/results_table.py crossings doc/core_crossings.md sim/core_crossings.toml \
 	  sim/crossing_corners.toml $(foreach bench,$(CROSSING_CORE_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.csv))
 
 crossing-sicapo-%: all

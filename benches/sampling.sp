@@ -1,7 +1,6 @@
 Sicapo stage-1 sampling instants of the MDAC and the flash
 
 .include $ROOT/spice/front_mdac.spice
-.include $ROOT/spice/front_core.spice
 .include $ROOT/spice/flash_front.spice
 .include $ROOT/spice/stage_cell.spice
 .include $ROOT/spice/dac_switch.spice

@@ -14,12 +14,12 @@ def run_converter():
     # The code error reads the input where the MDAC isolates its sample at this corner,
     # which the sampling deck finds first.
     run.simulate("sampling")
-    delay = sampling_post.figures(run.path("sampling.dat"))["mdac_delay_ns"]
-    measure.print_figure("mdac_delay_ns", delay)
+    delays, _ = sampling_post.network_delays(run.folder)
+    measure.print_figure("mdac_delay_ns", delays["mdac"] * 1e9)
 
     log = run.simulate("converter")
     measure.print_figure("power_mw", command_bench.printed(log, "power_mw"))
-    converter_post.report(run.path("converter.dat"), delay * 1e-9)
+    converter_post.report(run.path("converter.dat"), delays["mdac"])
 
 
 if __name__ == "__main__":
