@@ -40,8 +40,8 @@ VPD pd 0 pwl(0 0 370n 0 370.1n {vddd})
 
 XDUT inp inn vrefp vrefn vcm clk pd d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dv vdda vssa vddd vssd sicapo
 
-* KLU and device bypass keep the run within its CPU budget
-.option klu bypass=1
+* KLU keeps the run within its CPU budget
+.option klu
 
 .tran 1n 41.4u 0 100n
 
