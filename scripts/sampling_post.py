@@ -60,8 +60,9 @@ def worst_skew(skews):
     return skews[int(np.argmax(np.abs(skews)))]
 
 
-def measure_sampling():
-    path = os.path.join(measure.run_folder(), "sampling.dat")
+def network_delays(folder):
+    # each network's sampling instant after the 0.9 V crossing of PH1E, in seconds
+    path = os.path.join(folder, "sampling.dat")
     plates = [f"{side}{k}" for k in range(1, SLICES + 1) for side in ("tn", "tp")]
     time, data = measure.read_columns(path, ["inp", "inn", "ph1e", "ph2e", "o1p", "o1n"] + plates)
     vin = data["inp"] - data["inn"]
@@ -92,7 +93,6 @@ def measure_sampling():
     crossings = np.array([zero_crossing(time, vin, edge) for edge in edges[moving]])
     crossing_slopes = np.array([slope_at(time, vin, instant) for instant in crossings])
     clock_rate = 1 / np.median(np.diff(edges))
-    full_scale_slope = 2 * np.pi * clock_rate / 2 * measure.FULL_SCALE
 
     delays = {}
     for name in NETWORKS:
@@ -100,7 +100,12 @@ def measure_sampling():
         gain, offset = calibration(values[levels], readings[levels])
         held = (readings[moving] - offset) / gain
         delays[name] = sampling_delays(edges[moving], crossings, crossing_slopes, held)
+    return delays, clock_rate
 
+
+def measure_sampling():
+    delays, clock_rate = network_delays(measure.run_folder())
+    full_scale_slope = 2 * np.pi * clock_rate / 2 * measure.FULL_SCALE
     skews = [(delays[f"flash{k}"] - delays["mdac"]) * full_scale_slope for k in range(1, SLICES + 1)]
     for k, skew in enumerate(skews, 1):
         print(f"comparator {k}: sampling {delays[f'flash{k}'] * 1e9:+.4f} ns, skew {skew * 1e3:+.3f} mV")
