@@ -89,7 +89,7 @@ XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 .control
 set num_threads=1
 
-* probes start at sample 4, once VCM has settled
+* probes start at sample 4, when VCM is within 30 mV of its final value at every corner
 * Six steps bring each flash bracket of +-96 mV to 3 mV. The stage comparators get 18 steps
 * on +-256 mV. Both ranges exceed the redundancy left to each, so a trip point found at a
 * range end means a comparator outside its limit.

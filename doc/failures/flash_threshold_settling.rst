@@ -16,5 +16,6 @@ the tail node is coupled through that device's gate capacitance into one of its 
 other comparators kick the shared sampling plates apart, and the threshold plates with them,
 while the comparator at its threshold is still deciding, so that one partly decides on the
 kick. At the plates' 0.8 V common mode both devices of the short are weak at ss_cold, and the
-PMOS more so. With a 96 um PMOS in the short the thresholds bench puts every flash comparator
-within 4.5 mV of its threshold at ss_cold.
+PMOS more so. With a 96 um PMOS in the short the thresholds bench puts the -0.5 V comparator
+3 to 6 mV outside its threshold and every other one within 3 mV at ss_cold, and the residue
+bench finds no wrong digit 5 mV either side of any threshold there.
