@@ -10,6 +10,8 @@ Sicapo front MDAC loop gains in the amplify phase, at zero and full-scale residu
 * +-0.8 V are taken with the digits +-1, at the edge of the flash redundancy, because with
 * +-3 the operating point does not converge at ss_cold. The digit only sets which bottom
 * plates the references hold, and both hold them at AC ground for the differential loop.
+* The zero residue is read at 1 mV, because at exactly zero the operating point does not
+* converge at ss_cold.
 .param residue=0 digit=1
 
 VDDA vdda_source 0 {vdd}
@@ -157,7 +159,10 @@ RSTART vdda xbias.vbn 1e10
 * residue is the mirror image of +0.8 V, so the internal loops are read at zero and +0.8 V.
 * The sweeps start at 100 Hz, below the dominant pole of the loop near 3 kHz and clear of
 * the junction conductance that the simulator adds at each capacitive node.
-.option klu
+* The operating point converges at every corner with the Sparse solver and a start at the
+* held output levels. With KLU, or with no start, it fails at ss_cold.
+.option sparse
+.nodeset v(o1p)={0.9 + residue/2} v(o1n)={0.9 - residue/2}
 .control
 set num_threads=1
 set wr_singlescale
@@ -176,7 +181,7 @@ foreach index 1 2 3
   end
   if $index = 2
     set case = zero
-    alterparam residue=0
+    alterparam residue=1m
     alterparam digit=1
   end
   if $index = 3

@@ -9,7 +9,7 @@ import sicapo_measure as measure
 
 # residue and stage-1 digit of each operating point; the internal loops are not swept at
 # minus, the mirror image of plus
-RESIDUES = {"minus": -0.8, "zero": 0.0, "plus": 0.8}
+RESIDUES = {"minus": -0.8, "zero": 1e-3, "plus": 0.8}
 DIGITS = {"minus": -1, "zero": 1, "plus": 1}
 INTERNAL = ["zero", "plus"]
 BOOSTERS = ["n", "p"]
