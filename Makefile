@@ -11,7 +11,7 @@ CORNER ?= tt
 SAMPLES ?= 3
 PYTHON ?= python3
 
-.PHONY: all netlists logic layout plots converter bench mc test signoff crossings clean
+.PHONY: all netlists logic layout plots converter bench mc test signoff crossings tables clean
 
 all: netlists logic build/stdcells.spice build/residue_input.spice build/core_residue_input.spice layout
 
@@ -95,6 +95,11 @@ mc: all
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The README's results tables come from the last whole run of each configuration.
+tables:
+	$(PYTHON) scripts/results_table.py readme README.md \
+	  $(foreach config,$(CONFIG) $(filter-out $(CONFIG),$(CONFIGS)),$(config) build/signoff/$(basename $(notdir $(config)))/spec/values.csv)
 
 # Every configuration runs whole, side by side: make -j2 -O signoff
 signoff: $(CONFIGS:signoff/%.toml=signoff-%)

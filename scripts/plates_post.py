@@ -98,6 +98,9 @@ def measure_plates():
     delays = latches - previous(phases, latches)
     figures["latch_delay_ns"] = float(np.max(delays)) * 1e9
 
+    # the rows take the worst network
+    figures["reset_mv"] = max(figures[f"{name}_reset_mv"] for name in NETWORKS)
+    figures["settling_mv"] = max(figures[f"{name}_settling_mv"] for name in NETWORKS)
     for name, value in figures.items():
         measure.print_figure(name, value)
 

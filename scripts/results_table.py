@@ -35,11 +35,13 @@ def rows_and_corners(config):
 
 
 def read_values(path):
+    # each corner keeps every sample of a mismatch run
     values = {}
     try:
         with open(path, newline="") as text:
             for record in csv.DictReader(text):
-                values[(record["row"], record["where"])] = (float(record["value"]), record["netlist"])
+                corner = record["where"].split(" sample ")[0]
+                values.setdefault((record["row"], corner), []).append((float(record["value"]), record["netlist"]))
     except (OSError, KeyError, ValueError) as error:
         raise TableError(f"cannot read {path}: {error}") from error
     if not values:
@@ -56,32 +58,42 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def meets(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+def margin(row, value):
+    # distance inside the nearest bound, negative outside
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
 
 
 def table(config, values, corners=None, only_run=False):
     rows, all_corners = rows_and_corners(config)
     corners = corners or all_corners
     name = os.path.splitext(os.path.basename(config))[0]
-    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | From | Status |",
-             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Margin | From | Status |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for row in rows:
-        cells, missed, judged, netlists = [], [], [], set()
+        cells, missed, margins, netlists, samples = [], [], [], set(), 0
         for corner in corners:
             found = values.get((row["name"], corner))
-            if found is None:
+            if not found:
                 cells.append("")
                 continue
-            value, netlist = found
+
+            # the worst sample stands for the corner
+            value, netlist = min(found, key=lambda entry: margin(row, entry[0]))
             cells.append(f"{value:.3g}")
-            judged.append(corner)
+            margins.append(margin(row, value))
             netlists.add(netlist)
-            if not meets(row, value):
+            samples = max(samples, len(found))
+            if margins[-1] < 0:
                 missed.append(corner)
-        if not judged and only_run:
+        if not margins and only_run:
             continue
-        if not judged:
+
+        if not margins:
             status = "not run"
         elif row.get("stretch"):
             status = "stretch, printed only"
@@ -89,8 +101,12 @@ def table(config, values, corners=None, only_run=False):
             status = "missed at " + ", ".join(missed)
         else:
             status = "met"
+        source = ", ".join(sorted(netlists))
+        if samples > 1:
+            source += f", worst of {samples} samples"
+        worst = f"{min(margins):.3g}" if margins else ""
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {', '.join(sorted(netlists))} | {status} |")
+                     + " | ".join(cells) + f" | {worst} | {source} | {status} |")
     return f"Configuration {name}:\n\n" + "\n".join(lines)
 
 
@@ -105,7 +121,8 @@ def replace_between_markers(text, content):
 def merged_values(paths):
     values = {}
     for path in paths:
-        values.update(read_values(path))
+        for key, found in read_values(path).items():
+            values.setdefault(key, []).extend(found)
     return values
 
 

@@ -35,7 +35,14 @@ def test_a_row_missed_at_either_corner_says_where():
 def test_a_row_with_both_bounds_is_met_inside_them():
     lines = lines_of(results_table.table(f"{CASES}/project.toml", results_table.read_values(f"{CASES}/values.csv")))
     assert "at least -20 and at most 20" in lines["skew"]
-    assert lines["skew"].endswith("| met |")
+    assert lines["skew"].startswith("| skew | at least -20 and at most 20 | mV | -3.5 | -21 |")
+
+
+def test_the_worst_sample_stands_for_its_corner_and_sets_the_margin():
+    lines = lines_of(results_table.table(f"{CASES}/project.toml", results_table.read_values(f"{CASES}/values.csv")))
+    assert lines["skew"].endswith("| -1 | schematic, worst of 3 samples | missed at ss_cold |")
+    assert "| 84.9 | 71.5 | -0.5 |" in lines["gain"]
+    assert "| 0.9 | 0.2 | -0.1 |" in lines["error"]
 
 
 def test_a_garbled_value_fails():
@@ -60,6 +67,7 @@ def test_the_markers_must_be_there_once():
 def test_crossings_keep_their_own_corners_and_the_rows_that_ran():
     values = results_table.read_values(f"{CASES}/values.csv")
     lines = lines_of(results_table.table(f"{CASES}/project.toml", values, ["ss_cold"], only_run=True))
-    assert set(lines) == {"Row", "gain", "error"}
+    assert "tt" not in lines["Row"]
+    assert set(lines) == {"Row", "gain", "error", "skew"}
     assert lines["gain"].endswith("| missed at ss_cold |")
     assert lines["error"].endswith("| met |")
