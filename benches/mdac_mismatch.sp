@@ -44,7 +44,7 @@ XFRONT inp inn o1p o1n vrefp vrefn vcm ibf ph1 ph1b ph1e ph2 ph2b
 + pre pd vdda vssa front_mdac
 XS2 o1p o1n o2p o2n vrefp vrefn vcm ib2 ph2 ph2b ph2e ph1 ph1b lat1 pre pd q2h q2l vdda vssa stage_cell side=9.85
 
-* digit 0: the three comparators below the zero band decide high, the three above low
+* digit 0, with the three comparators below the zero band high and the three above low
 * Kit cells driven by the latch clock stand in the place of the comparator outputs, which
 * rise after the latch clock and return low with it.
 XDECIDE lat2 vssd vssd vddd vddd decided sky130_fd_sc_hd__buf_2

@@ -129,3 +129,97 @@ A second reading of the plan found three more cases.
      - PD must be held high until both supplies are valid, as the port table of the
        datasheet states. PD resets the logic asynchronously.
      - Stated in the datasheet. No bench ramps the supplies with PD low yet.
+
+A review of the first cut, made by reading its netlists and by probe runs of single devices
+at the corners, found eight more cases. Each is repaired at its cause, and the figures of
+the rows named below are in the results tables of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Each flash comparator's top plates were reset to VCM by one 0.42 um low-threshold
+       device, about 150 kohm at ss_cold. A plate kicked 0.6 V above VCM kept about 0.2 V at
+       the end of the phase, so the flash remembered the previous sample.
+     - serious
+     - Two low-threshold devices of 5.5 to 6.1 um in series reset each stage-1 plate, and
+       1.5 um devices those of the stage cells and the last flash. Failure note
+       ``flash_plate_reset``.
+     - Plates bench, row ``plate_reset``, with the input alternating between +0.8 V and
+       -0.8 V, at every corner. Runs in CI.
+   * - 18
+     - The flash and the MDAC sampled through networks of different time constants, about
+       0.6 ns against 0.08 ns at tt and several ns against 0.3 ns at ss_cold.
+     - serious
+     - Each flash reset switch is the MDAC's summing-node switch scaled to its plate, with
+       its width tuned so that the plate is isolated when the summing node is. Failure note
+       ``flash_sampling_skew``.
+     - Sampling bench, row ``sampling_skew``, with a full-scale sine at half the clock rate,
+       at every corner. Runs in CI, with the planted fault ``flash_reset_width``.
+   * - 19
+     - The stage-1 threshold plates, 48 fF and more, were driven by 1 um and 2 um devices
+       and were still moving when LAT2 fired.
+     - serious
+     - Drivers of 48 um and 12 um, and a plate short of a 64 um low-threshold device and a
+       96 um PMOS. Failure note ``flash_threshold_settling``.
+     - Plates bench, row ``threshold_settling``, residue bench, row ``threshold_digits``, and
+       thresholds bench, rows ``flash_trip_error`` and ``stage_trip_error``, at every
+       corner. Run in CI.
+   * - 20
+     - The front-loop bench fed the op-amp an ideal 20 uA, an ideal VCM and an ideal load,
+       and read the loop at zero residue alone.
+     - serious
+     - The bench feeds the op-amp from the bias cell, loads it with stage 2 and reads the
+       loops at 1 mV and at +-0.8 V of residue, taking the worst. Rows
+       ``bias_front_current`` and ``bias_stage_current`` bound the currents that the loops
+       are read at. Failure notes ``loop_bench_zero_current_state`` and
+       ``loop_bench_operating_point_solver``.
+     - Front-loop bench, rows ``loop_gain`` to ``booster_phase_margin``, and bias bench, at
+       every corner. Run in CI.
+   * - 21
+     - The front core's estimated wiring was 60 fF a summing node, below the plan's 0.3 pF,
+       and no MIM bottom-plate parasitic was estimated.
+     - serious
+     - The core is drawn, and every bench that holds it in the converter's configuration
+       simulates it extracted. The front-loop bench, which needs the schematic core for its
+       probes, estimates 0.3 pF a summing node and 15 fF a bottom plate.
+     - Residue, converter and wake-up benches on the extracted core, and core_residue in the
+       front core's own configuration. Run in CI.
+   * - 22
+     - No mismatch was simulated, and MIM arrays written with m alone took one draw at the
+       sigma of a single unit.
+     - serious
+     - Every MIM array passes mult with m, and the comments say where m is kept. Failure
+       note ``mim_array_mismatch``.
+     - Mdac_mismatch and thresholds benches, three fixed-seed samples at every corner, rows
+       ``front_gain_error``, ``front_offset``, ``flash_trip_error`` and
+       ``stage_trip_error``. Run in CI.
+   * - 23
+     - The code error read the input at the 0.9 V crossing of PH1E, after the top-plate
+       switch had opened, so part of each corner's error was the edge's shape.
+     - serious
+     - The converter bench first runs the sampling deck at its corner and reads each
+       input at the instant the MDAC's sampling network is isolated there. The gain and
+       offset fit and the limit are unchanged.
+     - Converter bench, ``mdac_delay_ns`` printed beside ``code_error_lsb``, at every
+       corner. Runs in CI.
+   * - 24
+     - Lesser findings: stage-loop gain at ff_hot below the plan's 58 dB, no row on the
+       bias current's spread, the power-down current read too soon after PD, comparator
+       outputs into unloaded XSPICE bridges, "trim" names in ota_front, wrong comments and
+       style.
+     - minor
+     - A wider stage op-amp input pair and longer CMFB sinks, with the row
+       ``stage_loop_gain``. Rows ``bias_front_current`` and ``bias_stage_current``. The
+       power-down current is read 20 us into each clock state, with Gear integration
+       (failure note ``powerdown_trapezoidal_ringing``). Each XSPICE input is loaded by kit
+       inverters for the gates it drives. The booster's control node is named as such,
+       and the comments and names were corrected.
+     - Stage-loop, bias and power-down benches, and the converter and wake-up benches for
+       the loaded bridges. Run in CI.

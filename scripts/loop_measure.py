@@ -6,7 +6,7 @@ from sicapo_measure import MeasureError
 
 
 def read_ac(path, count):
-    # wrdata with wr_singlescale: frequency, then the real and imaginary part of each vector
+    # wrdata with wr_singlescale writes the frequency, then the real and imaginary part of each vector
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -23,7 +23,7 @@ def read_ac(path, count):
 
 
 def read_values(path, count):
-    # wrdata of scalars writes one line: a scale, then each value
+    # wrdata of scalars writes one line, a scale and then each value
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:

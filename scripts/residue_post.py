@@ -33,7 +33,7 @@ def amplify_ends(time, data, samples):
 
 
 def residue_errors(time, data, samples, ends, digits):
-    # error referred to the input: residue against 4 x input - digit x reference, over 4
+    # error referred to the input, residue against 4 x input - digit x reference, over 4
     inputs = np.interp(samples, time, data["inp"] - data["inn"])
     residues = np.interp(ends, time, data["o1p"] - data["o1n"])
     references = np.interp(ends, time, data["vrefp"] - data["vrefn"])

@@ -1,9 +1,9 @@
-* last flash: three comparators at -0.4, 0 and 0.4 V differential, built like a stage cell's
+* last flash with three comparators at -0.4, 0 and 0.4 V differential, built like a stage cell's
 
 .subckt flash_back VIP VIN VREFP VREFN VCM PS PSB PSE PA PAB LAT Q1 Q2 Q3 VDD VSS
 
 * sampling plates
-* 1 um and 2 um: 0.03 ns on 65 fF
+* 1 um and 2 um give 0.03 ns on 65 fF
 * low threshold, because a standard device near mid-supply is off at ss_cold
 XMCPN VIP PS FP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCPP VIP PSB FP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

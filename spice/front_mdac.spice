@@ -1,4 +1,4 @@
-* stage-1 MDAC: one bootstrapped switch for each unit of the drawn core, so each switch
+* stage-1 MDAC with one bootstrapped switch for each unit of the drawn core, so each switch
 * sees 250 fF as the flash's do
 
 .subckt front_mdac INP INN OUTP OUTN VREFP VREFN VCM IBIAS

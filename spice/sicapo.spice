@@ -1,4 +1,4 @@
-* Sicapo top level: stage-1 MDAC and flash on the input, six stage cells, the last flash,
+* Sicapo top level with the stage-1 MDAC and flash on the input, six stage cells, the last flash,
 * clock generator, bias and the conversion logic
 
 .subckt sicapo INP INN VREFP VREFN VCM CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DV
