@@ -38,6 +38,11 @@ cvcm_load vcm 0 1p
 * acts only in a transient, so the .ac operating point is guided to the running one.
 .nodeset v(xbias.vbn)=0.7 v(xbias.vbp)=0.6 v(xbias.vbpc)=0.3 v(xbias.startup)=0
 
+* Gear integration is used because the trapezoidal rule rings on the sensed output
+* currents, alternating from one 2 ns step to the next by up to 1.4% at ss_cold_high,
+* which is more than the 1% settling band of the start-up time.
+.option method=gear
+
 .control
 set num_threads=1
 save vcm
