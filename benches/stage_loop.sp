@@ -23,6 +23,10 @@ xload_s6 ib_s6 ib_s6 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd
 * that branch, and the 0.1 nA that it adds moves the bias currents by 2e-5.
 rstart vdd xbias.vbn 1e10
 
+* At ss_hot the 0.1 nA is not enough: the reference then sits with its cascodes off and
+* every op-amp at a few pA, so the operating point is also guided to the running branch.
+.nodeset v(xbias.vbn)=0.7 v(xbias.vbp)=0.6 v(xbias.vbpc)=0.3 v(xbias.startup)=0
+
 .subckt loop_case vdd vcm pha ibias unit_side=9.85 next_side=13.99 next_extra=170f
 vsense ibias ibias_amp 0
 xamp inp inn outp outn vcm ibias_amp pha 0 0 0 vdd 0 ota_stage
@@ -72,6 +76,13 @@ foreach case 2 3 4 7
 end
 let vcm_v = v(vcm)
 echo "vcm_v = $&vcm_v"
+
+* A reference left in its zero-current state would give no loop, so the run stops without figures.
+let lowest_bias = 1e6*i(v.xstage4.vsense)
+if lowest_bias < 1
+  echo "error: stage op-amps take $&lowest_bias uA, the reference did not start"
+  quit 1
+end
 save v(xstage2.outp) v(xstage2.outn) v(xstage2.outp_load) v(xstage2.outn_load) v(xstage2.xamp.ctrl) i(v.xstage2.vprobe_p) i(v.xstage2.vprobe_n)
 save v(xstage3.outp) v(xstage3.outn) v(xstage3.outp_load) v(xstage3.outn_load) v(xstage3.xamp.ctrl) i(v.xstage3.vprobe_p) i(v.xstage3.vprobe_n)
 save v(xstage4.outp) v(xstage4.outn) v(xstage4.outp_load) v(xstage4.outn_load) v(xstage4.xamp.ctrl) i(v.xstage4.vprobe_p) i(v.xstage4.vprobe_n)

@@ -106,12 +106,12 @@ C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=IBIAS}
 C {lab_pin.sym} 1820 230 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1820 200 0 1 {name=l60 lab=VSS}
 T {one unit, feeds MPB2} 1840 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=MPB2 L=1.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=MPB2 L=1.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2080 200 0 0 {name=l62 lab=vbpc}
 C {lab_pin.sym} 2120 230 0 1 {name=l63 lab=vbpc}
 C {lab_pin.sym} 2120 200 0 1 {name=l64 lab=VDD}
-T {weak diode sets about 0.4 V across MP1} 2140 140 0 0 0.2 0.2 {}
+T {weak diode leaves MP1 0.17 to 0.37 V, so MPC1 keeps 0.45 V at 1.71 V and 85 C} 2140 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPB3 L=1.5 W=24.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=vbp}
