@@ -8,6 +8,21 @@ runs' figures. The corners, named for their pairing (ss_hot is slow devices hot,
 fast devices hot at the low supply, ss_low_rc slow devices with low passives), are defined
 in `sim/crossing_corners.toml`.
 
+## What the crossings found
+
+The first runs at the crossings missed four rows. Three were mended at their cause, and the
+tables below come from runs made after those repairs. The front loop's gain at ff_hot_low is
+still missed and stands in `signoff/pending`.
+
+| Corner | Row | First figure | Cause | Repair |
+|---|---|---|---|---|
+| ss_cold_high | bias_startup | 3.5 us | trapezoidal ringing on the sensed currents kept them outside the settling band | the bias bench integrates with Gear's method |
+| ss_hot | stage loop rows | no value | the loop bench's operating point held the reference in its zero-current state | the stage-loop bench starts the reference's nodes where the bias bench does, and stops when an op-amp is unbiased |
+| ff_hot_low | stage_loop_gain | 55.6 dB | the PMOS cascode of the stage op-amp had too little headroom at 1.71 V | a wider, longer cascode bias diode |
+| ff_hot_low | loop_gain | 65.5 dB | the PMOS cascode of the front op-amp leaves saturation at a residue of 0.8 V at 1.71 V | none yet, listed in `signoff/pending` |
+
+The failure notes in `doc/failures/` give each case in full.
+
 ## Converter blocks
 
 Rows of the converter's configuration from the benches bias, front_loop, stage_loop,
