@@ -113,9 +113,13 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' sim/crossing_corners.tom
 CROSSING_BENCHES := bias front_loop stage_loop sampling plates thresholds mdac_mismatch
 CROSSING_CORE_BENCHES := core_residue
 
+# The mismatch benches run once without mismatch here, which judges none of their rows, so
+# their figures are read from the logs and only the other benches fill the table.
+CROSSING_TABLE_BENCHES := $(filter-out thresholds mdac_mismatch,$(CROSSING_BENCHES))
+
 crossings: $(CROSSING_BENCHES:%=crossing-sicapo-%) $(CROSSING_CORE_BENCHES:%=crossing-core-%)
 	$(PYTHON) scripts/results_table.py crossings doc/crossings.md sim/crossings.toml sim/crossing_corners.toml \
-	  $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.csv))
+	  $(foreach bench,$(CROSSING_TABLE_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.csv))
 	$(PYTHON) scripts/results_table.py crossings doc/core_crossings.md sim/core_crossings.toml \
 	  sim/crossing_corners.toml $(foreach bench,$(CROSSING_CORE_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.csv))
 
