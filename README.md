@@ -23,7 +23,7 @@ The tables below are written by `scripts/results_table.py` (`make tables` after 
 run) from the figures of the whole runs of both configurations that `.ci/run` made on a clean
 clone of commit e0f94a5 on 2026-12-21. That run held the mismatch rows at tt alone. They are
 held at every corner since, and their figures at ss_cold and ff_hot come from `signoff sim`
-runs of the benches thresholds and mdac_mismatch at those corners on the next commit,
+runs of the benches thresholds and mdac_mismatch at those corners on commit 982005c,
 merged into the same table. A row is judged at every corner unless the specification names
 fewer, and a row with mismatch samples shows its worst sample at each corner. The margin is
 the worst distance inside the limit over the corners, in the row's unit. The column From is
@@ -70,13 +70,13 @@ Configuration sicapo:
 | stage_loop_gain | at least 58 | dB | 59.9 | 59.2 | 59.6 | 1.16 | schematic | met |
 | bias_front_current | at least 14.5 and at most 27.3 | uA | 19.4 | 14.6 | 27.3 | 0.0308 | schematic | met |
 | bias_stage_current | at least 7.2 and at most 13.7 | uA | 9.71 | 7.29 | 13.6 | 0.0515 | schematic | met |
-| front_gain_error | at least -0.2 and at most 0.2 | % | -0.0653 |  |  | 0.135 | schematic, worst of 3 samples | met |
-| front_offset | at least -15 and at most 15 | mV | -4.75 |  |  | 10.3 | schematic, worst of 3 samples | met |
+| front_gain_error | at least -0.2 and at most 0.2 | % | -0.0653 | -0.105 | -0.0759 | 0.0952 | schematic, worst of 3 samples | met |
+| front_offset | at least -15 and at most 15 | mV | -4.75 | -4.59 | -4.85 | 10.1 | schematic, worst of 3 samples | met |
 | sampling_skew | at least -20 and at most 20 | mV | -0.368 | -2.81 | 0.101 | 17.2 | schematic | met |
 | plate_reset | at most 1 | mV | 0.0991 | 0.201 | 0.0175 | 0.799 | schematic | met |
 | threshold_settling | at most 3 | mV | 1.77 | 1.98 | 1 | 1.02 | schematic | met |
-| flash_trip_error | at most 80 | mV | 25.5 |  |  | 54.5 | schematic, worst of 3 samples | met |
-| stage_trip_error | at most 200 | mV | 15.8 |  |  | 184 | schematic, worst of 3 samples | met |
+| flash_trip_error | at most 80 | mV | 25.5 | 22.5 | 31.5 | 48.5 | schematic, worst of 3 samples | met |
+| stage_trip_error | at most 200 | mV | 15.8 | 13.2 | 22.2 | 178 | schematic, worst of 3 samples | met |
 
 Configuration front_core:
 
