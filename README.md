@@ -21,10 +21,7 @@ Nothing is trimmed.
 
 The tables below are written by `scripts/results_table.py` (`make tables` after a whole
 run) from the figures of the whole runs of both configurations that `.ci/run` made on a clean
-clone of commit e0f94a5 on 2026-12-21. That run held the mismatch rows at tt alone. They are
-held at every corner since, and their figures at ss_cold and ff_hot come from `signoff sim`
-runs of the benches thresholds and mdac_mismatch at those corners on commit 982005c,
-merged into the same table. A row is judged at every corner unless the specification names
+clone of commit cb29803 on 2026-12-21. A row is judged at every corner unless the specification names
 fewer, and a row with mismatch samples shows its worst sample at each corner. The margin is
 the worst distance inside the limit over the corners, in the row's unit. The column From is
 signoff's name for the netlists, which is schematic wherever any block of the bench comes
@@ -186,24 +183,23 @@ whole run named above, read from its run folders, with every core busy.
 
 | Bench | What runs | Minutes a run |
 |---|---|---|
-| converter | whole converter, 16-sample coherent sine at 3/16 of the clock, after a sampling run that finds the MDAC's sampling instant | 13.1 to 14.6 |
-| wakeup | whole converter from the power-down operating point at +0.4 V | 9.2 to 10.1 |
-| wakeup_swing | the same with an input alternating ±0.78 V from sample to sample | 10.7 to 12.1 |
-| powerdown | whole converter with the logic as kit cells, clock held high then low, ff_hot only | 12.5 |
-| residue | stage 1 loaded by stage 2, 64 levels each following its mirror, and 12 threshold probes | 32.4 to 36.0 |
-| thresholds | stage-1 flash and a stage cell, trip points by bisection, three mismatch samples a corner | 9.0 to 9.4 a sample |
-| mdac_mismatch | stage-1 MDAC loaded by stage 2, gain error and offset, three mismatch samples a corner | 2.3 to 2.5 a sample |
-| plates | plate reset and threshold settling of the three comparator networks, input alternating ±0.8 V | 3.4 to 3.9 |
-| sampling | stage-1 flash and MDAC sampling a full-scale sine at half the clock rate | 2.9 to 3.3 |
-| front_loop | schematic front core fed from the bias cell and loaded by stage 2, loop probes at three residues | 1.3 to 2.3 |
+| converter | whole converter, 16-sample coherent sine at 3/16 of the clock, after a sampling run that finds the MDAC's sampling instant | 13.7 to 16.3 |
+| wakeup | whole converter from the power-down operating point at +0.4 V | 10.1 to 11.8 |
+| wakeup_swing | the same with an input alternating ±0.78 V from sample to sample | 10.6 to 12.4 |
+| powerdown | whole converter with the logic as kit cells, clock held high then low, ff_hot only | 13.4 |
+| residue | stage 1 loaded by stage 2, 64 levels each following its mirror, and 12 threshold probes | 30.9 to 35.0 |
+| thresholds | stage-1 flash and a stage cell, trip points by bisection, three mismatch samples a corner | 5.6 to 8.5 a sample |
+| mdac_mismatch | stage-1 MDAC loaded by stage 2, gain error and offset, three mismatch samples a corner | 2.3 to 2.8 a sample |
+| plates | plate reset and threshold settling of the three comparator networks, input alternating ±0.8 V | 3.9 to 4.1 |
+| sampling | stage-1 flash and MDAC sampling a full-scale sine at half the clock rate | 3.6 to 4.0 |
+| front_loop | schematic front core fed from the bias cell and loaded by stage 2, loop probes at three residues | 1.3 to 1.9 |
 | stage_loop | ota_stage in the networks of stages 2, 3, 4 to 6 and 7 | 0.1 |
 | bias | bias cell start-up and VCM buffer loop | 0.1 |
-| core_residue | front core configuration, the extracted core loaded by the next stage's sampling network | 2.8 to 3.1 |
+| core_residue | front core configuration, the extracted core loaded by the next stage's sampling network | 3.3 to 3.7 |
 
-The whole of `.ci/run` took 48 minutes on eight cores in that run, against an aim of 30.
-Its runs take about 300 CPU minutes together, a third of them in the residue bench, and the
-last residue run ended the run. The mismatch rows held at ss_cold and ff_hot since then add
-about 70 CPU minutes. The time stands in `signoff/pending`.
+The whole of `.ci/run` took 49 minutes on eight cores in that run, against an aim of 30.
+Its runs take about 350 CPU minutes together, a third of them in the residue bench, and the
+last residue run ended the run. The time stands in `signoff/pending`.
 
 Noise is not simulated in any transient bench, because ngspice's devices are silent there.
 
