@@ -34,9 +34,7 @@ rvcm_load vcm vcm_sink 50k
 vvcm_sink vcm_sink 0 0.85
 cvcm_load vcm 0 1p
 
-* The reference has a second, zero-current operating point and the start-up
-* acts only in a transient, so the .ac operating point is guided to the running one.
-.nodeset v(xbias.vbn)=0.7 v(xbias.vbp)=0.6 v(xbias.vbpc)=0.3 v(xbias.startup)=0
+.include $ROOT/benches/reference_start.spice
 
 * Gear integration is used because the trapezoidal rule rings on the sensed output
 * currents, alternating from one 2 ns step to the next by up to 1.4% at ss_cold_high,

@@ -23,9 +23,7 @@ xload_s6 ib_s6 ib_s6 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd
 * that branch, and the 0.1 nA that it adds moves the bias currents by 2e-5.
 rstart vdd xbias.vbn 1e10
 
-* At ss_hot the 0.1 nA is not enough: the reference then sits with its cascodes off and
-* every op-amp at a few pA, so the operating point is also guided to the running branch.
-.nodeset v(xbias.vbn)=0.7 v(xbias.vbp)=0.6 v(xbias.vbpc)=0.3 v(xbias.startup)=0
+.include $ROOT/benches/reference_start.spice
 
 .subckt loop_case vdd vcm pha ibias unit_side=9.85 next_side=13.99 next_extra=170f
 vsense ibias ibias_amp 0
