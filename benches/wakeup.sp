@@ -14,10 +14,10 @@ Sicapo wake-up from a long power-down at +0.4 V
 
 .control
 set num_threads=1
-save v(inp_source) v(inn_source) v(xdut.ph1e) v(pd)
+save v(inp_source) v(inn_source) v(xdut.ph1e) v(pd) v(dv)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 run
-wrdata wakeup.dat v(inp_source) v(inn_source) v(xdut.ph1e) v(pd)
+wrdata wakeup.dat v(inp_source) v(inn_source) v(xdut.ph1e) v(pd) v(dv)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

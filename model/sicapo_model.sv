@@ -24,24 +24,23 @@ module sicapo_model (
     real stage_trip_low, stage_trip_high;
     real last_trip [1:3];
 
-    // Each stage cell draws its own capacitor ratio from the sample's seed. Noise is
-    // drawn from a second stream, so that switching it off leaves the draw unchanged.
+    // Each stage cell draws its own capacitor ratio under +mismatch=SEED, and noise is
+    // drawn under +noise=SEED from a stream of its own, so that the noise leaves the
+    // mismatch draw unchanged. Without them the model is the nominal circuit, quiet.
     integer mismatch_seed, noise_seed;
-    logic   noise_on;
+    logic   mismatch_on, noise_on;
     real    ratio_error [2:7];
 
     initial begin
         read_parameters();
-        if (!$value$plusargs("seed=%d", mismatch_seed))
-            $fatal(1, "sicapo_model: no +seed");
-        noise_on = $test$plusargs("noise");
-        noise_seed = mismatch_seed + 7919;
+        mismatch_on = $value$plusargs("mismatch=%d", mismatch_seed);
+        noise_on = $value$plusargs("noise=%d", noise_seed);
         for (int stage = 2; stage <= 7; stage++)
             ratio_error[stage] = mismatch(stage <= 3 ? stage_cap_sigma : half_cap_sigma);
     end
 
     function automatic real mismatch(input real sigma);
-        return sigma * $dist_normal(mismatch_seed, 0, 1000000) / 1.0e6;
+        return mismatch_on ? sigma * $dist_normal(mismatch_seed, 0, 1000000) / 1.0e6 : 0.0;
     endfunction
 
     function automatic real noise(input real rms);

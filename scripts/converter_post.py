@@ -39,4 +39,9 @@ def report(path, sampling_delay):
     gain = measure.fitted_gain(inputs, codes)
     measure.print_figure("gain_error_pct", 100 * (gain / nominal_gain - 1))
     measure.print_figure("code_error_lsb", measure.code_error_lsb(inputs, codes))
-    measure.print_figure("sndr_db", measure.sndr_db(codes, CYCLES))
+    sndr = measure.sndr_db(codes, CYCLES)
+    measure.print_figure("sndr_db", sndr)
+
+    # input slope where the MDAC isolates each sample, for the model's sampling networks
+    slopes = np.interp(instants + sampling_delay, time, np.gradient(data["inp"] - data["inn"], time))
+    return inputs, slopes, sndr

@@ -102,6 +102,8 @@ def table(config, values, corners=None, only_run=False):
         else:
             status = "met"
         source = ", ".join(sorted(netlists))
+        if row.get("about", "").startswith("model") and source:
+            source = f"model on {source} blocks"
         if samples > 1:
             source += f", worst of {samples} samples"
         worst = f"{min(margins):.3g}" if margins else ""

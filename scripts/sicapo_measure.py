@@ -98,19 +98,35 @@ def code_error_lsb(inputs, codes):
     return float(np.max(np.abs(codes - (gain * inputs + offset))))
 
 
-def sndr_db(codes, cycles):
+def one_sided_power(codes, cycles):
+    # power of each bin from DC to half the rate, counting both sides of the spectrum
     codes = np.asarray(codes, dtype=float)
     count = len(codes)
     if count < 4 or not 0 < cycles < count / 2:
-        raise MeasureError("SNDR needs a coherent record with the tone below half the rate")
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    signal = spectrum[cycles]
-    rest = spectrum[1:].sum() - signal
-    if signal <= 0:
+        raise MeasureError("a spectrum needs a coherent record with the tone below half the rate")
+    if not np.all(np.isfinite(codes)):
+        raise MeasureError("the record holds a value that is not a number")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:(count + 1) // 2] *= 2
+    if power[cycles] <= 0:
         raise MeasureError("the record holds no signal")
+    return power
+
+
+def sndr_db(codes, cycles):
+    power = one_sided_power(codes, cycles)
+    rest = power[1:].sum() - power[cycles]
     if rest <= 0:
         return math.inf
-    return float(10 * math.log10(signal / rest))
+    return float(10 * math.log10(power[cycles] / rest))
+
+
+def sfdr_db(codes, cycles):
+    power = one_sided_power(codes, cycles)
+    spurs = np.delete(power[1:], cycles - 1)
+    if spurs.max() <= 0:
+        return math.inf
+    return float(10 * math.log10(power[cycles] / spurs.max()))
 
 
 def worst(values):

@@ -28,7 +28,7 @@ def compile_model(folder):
     return program
 
 
-def run(folder, parameters, inputs, slopes, seed, noise):
+def run(folder, parameters, inputs, slopes, mismatch_seed=None, noise_seed=None):
     inputs = np.asarray(inputs, dtype=float)
     slopes = np.asarray(slopes, dtype=float)
     if len(inputs) == 0 or len(inputs) != len(slopes):
@@ -43,8 +43,12 @@ def run(folder, parameters, inputs, slopes, seed, noise):
         for value, slope in zip(padded, padded_slopes):
             text.write(f"{value:.12e} {slope:.12e}\n")
 
-    command = ["vvp", "-n", program, f"+parameters={parameters}", f"+stimulus={stimulus}",
-               f"+codes={codes_path}", f"+seed={int(seed)}"] + (["+noise"] if noise else [])
+    command = ["vvp", "-n", program, f"+parameters={os.path.abspath(parameters)}", f"+stimulus={stimulus}",
+               f"+codes={codes_path}"]
+    if mismatch_seed is not None:
+        command.append(f"+mismatch={int(mismatch_seed)}")
+    if noise_seed is not None:
+        command.append(f"+noise={int(noise_seed)}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr):
         raise measure.MeasureError(f"the model run failed: {(result.stdout + result.stderr).strip()[-400:]}")

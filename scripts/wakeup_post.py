@@ -15,7 +15,7 @@ BITS = [f"d{i}" for i in range(9, -1, -1)]
 
 def wake_case(filename, alternating):
     path = os.path.join(measure.run_folder(), filename)
-    time, data = measure.read_columns(path, ["inp", "inn", "ph1e", "pd"] + BITS)
+    time, data = measure.read_columns(path, ["inp", "inn", "ph1e", "pd", "dv"] + BITS)
 
     releases = measure.falling_edges(time, data["pd"])
     if len(releases) != 1:
@@ -44,15 +44,30 @@ def wake_case(filename, alternating):
         print(f"{filename}: code {code} at {instant * 1e9:.1f} ns lies more than 1 LSB from {target:.0f}")
     wake = samples[first] + OUTPUT_DELAY - release
     print(f"{filename}: settled codes {sorted(set(settled.astype(int)))}, first within 1 LSB is sample {first}")
-    return wake * 1e6, len(late)
+
+    # codes that leave the output register while DV is high
+    valid_rises = measure.rising_edges(time, data["dv"])
+    if len(valid_rises) != 1:
+        raise measure.MeasureError(f"{filename}: expected DV to rise once after release, it rose {len(valid_rises)} times")
+    valid = np.interp(samples + READ_DELAY, time, data["dv"]) > measure.LOGIC_THRESHOLD
+    if not np.any(valid):
+        raise measure.MeasureError(f"{filename}: no code is read while DV is high")
+    valid_late = [i for i in range(len(codes)) if valid[i] and outside[i]]
+    for i in valid_late:
+        print(f"{filename}: code {codes[i]} at {samples[i] * 1e9:.1f} ns lies more than 1 LSB from settled after DV")
+    valid_us = (valid_rises[0] - release) * 1e6
+    print(f"{filename}: DV rose {valid_us:.3f} us after release")
+    return wake * 1e6, len(late), valid_us, len(valid_late)
 
 
 def measure_wakeup():
     if len(sys.argv) != 2 or sys.argv[1] not in ("hold", "swing"):
         raise measure.MeasureError("usage: wakeup_post.py hold|swing")
-    wake_us, late = wake_case("wakeup.dat", alternating=sys.argv[1] == "swing")
+    wake_us, late, valid_us, valid_late = wake_case("wakeup.dat", alternating=sys.argv[1] == "swing")
     measure.print_figure("wake_us", wake_us)
     measure.print_figure("late_codes", float(late))
+    measure.print_figure("valid_us", valid_us)
+    measure.print_figure("valid_late_codes", float(valid_late))
 
 
 if __name__ == "__main__":

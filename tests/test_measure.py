@@ -161,3 +161,24 @@ def test_numbers_missing_or_garbled_fail(tmp_path):
     path.write_text("1.5e-06 $&clock_low\n")
     with pytest.raises(measure.MeasureError):
         measure.read_numbers(path, 2)
+
+
+def test_sndr_counts_the_half_rate_bin_once():
+    n = np.arange(16)
+    codes = np.sin(2 * np.pi * 3 * n / 16) + 0.1 * np.cos(np.pi * n)
+    assert measure.sndr_db(codes, 3) == pytest.approx(10 * np.log10(0.5 / 0.01), abs=1e-6)
+
+
+def test_sfdr_takes_the_largest_spur():
+    n = np.arange(64)
+    codes = np.sin(2 * np.pi * 5 * n / 64) + 0.01 * np.sin(2 * np.pi * 10 * n / 64) \
+        + 0.03 * np.sin(2 * np.pi * 15 * n / 64)
+    assert measure.sfdr_db(codes, 5) == pytest.approx(30.458, abs=1e-3)
+    assert measure.sndr_db(codes, 5) == pytest.approx(10 * np.log10(1 / (0.01**2 + 0.03**2)), abs=1e-6)
+
+
+def test_spectrum_of_an_empty_or_garbled_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(np.zeros(64), 5)
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(np.array([0.0, 1.0, np.nan, 2.0, 1.0, 0.0, 1.0, 2.0]), 1)

@@ -21,7 +21,7 @@ def lines_of(text):
 
 def test_rows_come_in_file_order_with_the_included_ones_first():
     rows, corners = results_table.rows_and_corners(f"{CASES}/project.toml")
-    assert [row["name"] for row in rows] == ["gain", "error", "skew"]
+    assert [row["name"] for row in rows] == ["gain", "error", "sndr", "skew"]
     assert corners == ["tt", "ss_cold"]
 
 
@@ -71,3 +71,8 @@ def test_crossings_keep_their_own_corners_and_the_rows_that_ran():
     assert set(lines) == {"Row", "gain", "error", "skew"}
     assert lines["gain"].endswith("| missed at ss_cold |")
     assert lines["error"].endswith("| met |")
+
+
+def test_a_model_row_says_so_and_names_its_blocks():
+    lines = lines_of(results_table.table(f"{CASES}/project.toml", results_table.read_values(f"{CASES}/values.csv")))
+    assert lines["sndr"].endswith("| 57.9 |  | 1.9 | model on layout blocks, worst of 2 samples | met |")

@@ -24,3 +24,10 @@ name = "error"
 figure = "residue.error_mv"
 max = 0.8
 unit = "mV"
+
+[[spec]]
+name = "sndr"
+figure = "model.sndr_db"
+min = 56
+unit = "dB"
+about = "model; a sine"
