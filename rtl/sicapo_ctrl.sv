@@ -109,7 +109,18 @@ module sicapo_ctrl (
         else
             d <= sum;
 
-    // data-valid flag is not built yet and stays low
-    assign dv = 1'b0;
+    // wake-up counter
+    // DV is the top bit of a counter preset to 16 - WAKE_CYCLES, which stops once it is set.
+    localparam integer WAKE_CYCLES = 15;  // 1.45 us + 2 periods from a release half a period before an edge is edge 17, less 2 in the synchroniser
+
+    logic [4:0] wake_count;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset)
+            wake_count <= 5'(16 - WAKE_CYCLES);
+        else
+            wake_count <= wake_count + 5'(!wake_count[4]);
+
+    assign dv = wake_count[4];
 
 endmodule

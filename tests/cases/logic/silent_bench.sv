@@ -1,0 +1,3 @@
+module silent_bench;
+    initial $finish(0);
+endmodule
