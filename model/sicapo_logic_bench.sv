@@ -5,7 +5,7 @@ module sicapo_logic_bench;
     localparam real LSB = 1.6 / 1024;
     localparam real PI = 3.141592653589793;
     localparam real EDGE_CLEARANCE = 0.001;
-    localparam integer WAKE_EDGES = 17;
+    localparam integer WAKE_EDGES = 18;
     localparam integer REPORTED = 20;
 
     // input segments, in samples

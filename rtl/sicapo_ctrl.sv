@@ -111,7 +111,11 @@ module sicapo_ctrl (
 
     // wake-up counter
     // DV is the top bit of a counter preset to 16 - WAKE_CYCLES, which stops once it is set.
-    localparam integer WAKE_CYCLES = 15;  // 1.45 us + 2 periods from a release half a period before an edge is edge 17, less 2 in the synchroniser
+    // The latest wake-up, 1.45 us, and 2 periods of margin end at edge 17 after a release
+    // half a period before an edge. A release while CLK is high gives the gated logic clock
+    // a runt edge that the synchroniser counts, so one edge more is taken. The synchroniser
+    // takes 2 of the 18.
+    localparam integer WAKE_CYCLES = 16;
 
     logic [4:0] wake_count;
 
