@@ -129,7 +129,7 @@ reasons in `signoff/pending`.
 | CLK | input | 10 MHz, 45 to 55% duty | high is the input sampling phase; the sample is taken on the falling edge |
 | PD | input | high powers down | resets the logic asynchronously; must be held high until both supplies are valid |
 | D[9:0] | output | offset binary | code 512 is the first code above zero input |
-| DV | output | | data-valid flag, not built yet and held low |
+| DV | output | high once codes are valid | low in power-down and for 18 clock edges after PD falls |
 
 A sample taken on a falling CLK edge appears on D after the fifth rising edge that follows,
 4.5 periods later, and holds for one period.
@@ -151,7 +151,8 @@ A sample taken on a falling CLK edge appears on D after the fifth rising edge th
 | dac_switch | `spice/dac_switch.spice` | reference switches of one DAC capacitor pair |
 | clock_gen | `spice/clock_gen.spice` | non-overlapping phases from kit standard cells, stopped by PD |
 | sicapo | `spice/sicapo.spice` | top level |
-| sicapo_ctrl | `rtl/sicapo_ctrl.sv` | digit alignment, correction and output register |
+| sicapo_ctrl | `rtl/sicapo_ctrl.sv` | digit alignment, correction, output register, PD reset synchroniser, wake-up counter and DV |
+| sicapo_model | `model/sicapo_model.sv` | real-number model of the pipeline, around `rtl/sicapo_ctrl.sv` |
 
 The benches run the logic synthesised by Yosys from the RTL: as XSPICE gates and flip-flops
 in the converter and wake-up benches, and as kit standard cells at transistor level in the

@@ -53,7 +53,7 @@ beyond full scale gives 0 or 1023 and never folds back.
 | Sampling instant | falling edge of CLK | the early phase opens the top-plate switches |
 | Latency | 4.5 clock periods | from the sampling edge to the rising CLK edge that updates D |
 | D valid | one clock period | from that rising edge to the next |
-| Wake-up count | WAKE_COUNT_TEXT | from the falling edge of PD to the rising edge of DV |
+| Wake-up | 1.65 to 1.75 us | from the falling edge of PD to the rising edge of DV, 18 edges of the logic clock |
 
 A sample taken on a falling CLK edge appears on D after the fifth rising edge that follows.
 D and DV change together on the rising edge of CLK, after the clock generator's delay, so a
@@ -68,7 +68,12 @@ logic is reset only by PD and the bias generator starts from its power-down stat
 
 When PD falls, the bias generator starts and presets the common-mode feedback capacitors and
 VCM, the op-amps settle and the pipeline fills. DV rises after a fixed count of clock
-cycles from the release, WAKE_DV_TEXT Every code while DV is high is within 1 LSB of
+cycles from the release. The logic counts 18 rising edges of its clock, which is CLK
+gated by PD, and DV rises with the code of the last one. The count covers the latest
+wake-up of the transistor benches, 1.45 us at ss_cold with an input alternating between
++0.78 V and −0.78 V, and two clock periods of margin. A release while CLK is high gives the
+gated clock a short first edge that counts too, so DV rises 1.65 to 1.75 us after the
+release, depending on the clock phase. Every code while DV is high is within 1 LSB of
 its settled value at every corner, for a DC input and for an input alternating between
 +0.78 V and −0.78 V from one sample to the next (rows valid_codes and valid_codes_swing).
 A PD pulse of any length, even shorter than a clock period, clears DV at once and restarts
