@@ -11,7 +11,7 @@ CORNER ?= tt
 SAMPLES ?= 3
 PYTHON ?= python3
 
-.PHONY: all netlists logic layout plots converter bench mc test signoff crossings tables clean
+.PHONY: all netlists logic layout plots converter bench mc flow test signoff crossings tables clean
 
 all: netlists logic build/stdcells.spice build/residue_input.spice build/core_residue_input.spice layout
 
@@ -92,6 +92,10 @@ bench: all
 
 mc: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# routed logic, in build/flow
+flow:
+	$(PYTHON) scripts/flow_bench.py
 
 test:
 	$(PYTHON) -m pytest -q tests
