@@ -48,6 +48,29 @@ plots: doc/front_core_layout.png
 doc/front_core_layout.png: scripts/layout_plot.py build/layout/front_core.gds
 	$(PYTHON_EXE) scripts/layout_plot.py build/layout/front_core.gds $@
 
+# The datasheet's curves come from the run folders of a whole run of the converter's
+# configuration, each bench at the corner or mismatch sample named here.
+RUN ?= build/signoff/sicapo/spec
+SPECTRUM_RUN ?= ss_cold_sample_1
+RESIDUE_RUN ?= ss_cold
+WAKEUP_RUN ?= ss_cold
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py spectrum $(RUN)/model/$(SPECTRUM_RUN)/model_record.txt 983 doc/model_spectrum.png
+	$(PYTHON) scripts/datasheet_plots.py residue $(RUN)/residue/$(RESIDUE_RUN)/residue.dat doc/front_residue.png
+	$(PYTHON) scripts/datasheet_plots.py wakeup $(RUN)/wakeup_swing/$(WAKEUP_RUN)/wakeup.dat doc/wakeup_swing.png
+
+# DNL and INL from the model on a 2^17-point sine histogram, with the parameters that one
+# mismatch sample of the model bench simulated, and that sample's seed.
+HISTOGRAM_RUN ?= ss_cold_sample_1
+HISTOGRAM_SEED ?= 1
+
+histogram:
+	@mkdir -p build/histogram
+	$(PYTHON) scripts/model_histogram.py $(RUN)/model/$(HISTOGRAM_RUN)/model_parameters.txt $(HISTOGRAM_SEED) \
+	  build/histogram doc/model_linearity.png > build/histogram/figures.txt
+	cat build/histogram/figures.txt
+
 build/stdcells.spice:
 	@mkdir -p $(@D)
 	test -f $(STDCELLS)
