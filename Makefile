@@ -123,10 +123,13 @@ flow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The README's results tables come from the last whole run of each configuration.
+# The results tables of the README and the datasheet come from the last whole run of each
+# configuration.
+TABLE_SOURCES = $(foreach config,$(CONFIG) $(filter-out $(CONFIG),$(CONFIGS)),$(config) build/signoff/$(basename $(notdir $(config)))/spec/values.csv)
+
 tables:
-	$(PYTHON) scripts/results_table.py readme README.md \
-	  $(foreach config,$(CONFIG) $(filter-out $(CONFIG),$(CONFIGS)),$(config) build/signoff/$(basename $(notdir $(config)))/spec/values.csv)
+	$(PYTHON) scripts/results_table.py readme README.md $(TABLE_SOURCES)
+	$(PYTHON) scripts/results_table.py readme doc/datasheet.md $(TABLE_SOURCES)
 
 # Every configuration runs whole, side by side: make -j2 -O signoff
 signoff: $(CONFIGS:signoff/%.toml=signoff-%)

@@ -98,9 +98,10 @@ The stage-1 MDAC core is drawn by `layout/front_core.tcl` in Magic and described
 
 ## Running it
 
-The kit must lie under `$PDK_ROOT` (sky130A), and the tools ngspice, xschem, Yosys, Magic,
-Netgen, KLayout and `signoff` must be on the path. `signoff` is the project's sign-off
-command, and only a run whose last line is SIGNOFF PASS is signed off.
+The kit must lie under `$PDK_ROOT` (sky130A) and OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the tools ngspice, xschem, Yosys, Icarus Verilog, OpenROAD, Magic, Netgen, KLayout and
+`signoff` must be on the path. `signoff` is the project's sign-off command, and only a run
+whose last line is SIGNOFF PASS is signed off.
 
 The test command, which `.ci/run` calls, builds everything, runs the unit tests of the
 measurement scripts and runs `signoff run` whole on each configuration in `signoff/`:
@@ -114,7 +115,9 @@ and code, then the figures:
 
 `make bench BENCH=residue CORNER=ss_cold` runs any bench at one corner, `make mc BENCH=thresholds
 CORNER=tt` its mismatch samples, and `make -j8 crossings` the short benches at the corner
-crossings. The rows that are not met yet, and the parts not built yet, are listed with their
+crossings. After a whole run, `make datasheet-plots` and `make histogram` draw the
+datasheet's curves from its run folders, and `make tables` writes the results tables of this
+file and of the datasheet. The rows that are not met yet, and the parts not built yet, are listed with their
 reasons in `signoff/pending`.
 
 ## Ports
