@@ -3,8 +3,8 @@ Sicapo model characterisation, stage-1 flash trip points and sampling lag
 .include $ROOT/spice/flash_front.spice
 .include $ROOT/spice/dac_switch.spice
 
-* period and first sample, and the ramps and levels of the input, written into the run folder by
-* scripts/model_parameters.py
+* period, first sample, and the input's ramps and calibration levels, written into the run
+* folder by scripts/model_parameters.py
 .include model_timing.spice
 .include model_flash_input.spice
 .csparam period={period}
@@ -21,7 +21,7 @@ VREFN vrefn_source 0 0.5
 RREFN vrefn_source vrefn 1
 
 * input driver, 25 ohm a side, with a 1 ns edge after each step
-* The input also takes the ramps and levels of the first four samples, in series.
+* The ramps and calibration levels come in series with the probe levels, which start at zero.
 VINP inp_level 0 dc 0.9
 RINPF inp_step inp_source 100
 CINPF inp_source 0 10p
@@ -30,6 +30,7 @@ VINN inn_level 0 dc 0.9
 RINNF inn_step inn_source 100
 CINNF inn_source 0 10p
 RINN inn_source inn 25
+
 .include $ROOT/benches/model_phases.spice
 
 * The reference has a second, zero-current operating point, and its start-up acts only in
@@ -88,8 +89,8 @@ while k < 6
   let k = k + 1
 end
 
-* Each probe is decided in phase 2 of its sample and read 30 ns after its sampling edge,
-* and the input leaves its ramps and levels at the stop before the first probe.
+* Each probe is decided in phase 2 of its sample and read 30 ns after its sampling edge.
+* The first probe's level is set at the stop before it, once the calibration levels are over.
 let i = first - 1
 while i < first + probes
   let stop_time = first_sample + i*period + 30n

@@ -24,7 +24,6 @@ BOLTZMANN = 1.380649e-23
 WARMUP = 2
 
 FRONT_THRESHOLDS = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
-STAGE_THRESHOLDS = [-0.2, 0.2]
 
 # Stage-1 input levels, each followed by its mirror. Two lie in each digit's band, and
 # their residues lie at least 50 mV from the thresholds of the two stage cells that follow,
@@ -114,8 +113,8 @@ def input_points(sign, levels):
 
 def digit_points(comparator, kind):
     # p and n are high in the amplify phase when the input is above (p) or below (n) the
-    # comparator's threshold, and pb and nb are their complements; the warm-up and the
-    # ramps take digit 0
+    # comparator's threshold, and pb and nb are their complements. The warm-up and the
+    # ramps take digit 0.
     idle = "{vdd}" if kind in ("pb", "nb") else "0"
     active = "0" if kind in ("pb", "nb") else "{vdd}"
     threshold = FRONT_THRESHOLDS[comparator]
@@ -196,7 +195,7 @@ def read_residues(path):
     if len(edges) < count + 1 or len(ends) == 0:
         raise measure.MeasureError(f"only {len(edges)} sampling edges in the record")
     edges = edges[:count + 1]
-    if ends[-1] < edges[count - 1] + PERIOD:
+    if ends[-1] <= edges[count]:
         raise measure.MeasureError("the record ends before XS3 has amplified the last level")
 
     # stage 1 amplifies after each edge and XS2 takes its residue as PH2E falls, then XS2
