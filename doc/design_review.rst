@@ -27,8 +27,8 @@ bench or run that shows it. The last column says whether that run exists yet.
      - serious
      - Two wake-up benches run +0.4 V and an input alternating between +0.78 V and -0.78 V,
        and each prints every code after wake-up that lies more than 1 LSB from settled.
-     - Benches wakeup and wakeup_swing, ``late_codes``, rows of the project's own. Run. The
-       data-valid flag is not built yet.
+     - Benches wakeup and wakeup_swing, ``late_codes``, rows of the project's own, and
+       ``valid_late_codes`` after DV, rows ``valid_codes`` and ``valid_codes_swing``. Run.
    * - 3
      - Bias, VCM and CMFB recovery were budgeted in parallel, but VCM needs the bias and the
        CMFB capacitors lose their charge in power-down.
@@ -49,7 +49,7 @@ bench or run that shows it. The last column says whether that run exists yet.
      - serious
      - The model runs on the transistor run's own sampled inputs. The sine starts at
        0.22 rad.
-     - Converter bench, ``sndr_gap_db``. Not built: the model is pending.
+     - Converter bench, ``sndr_gap_db``, row ``model_agreement``. Runs in CI.
    * - 6
      - Settling sized at tt leaves 1.24 mV at ss_cold against 0.8 mV.
      - serious
@@ -61,7 +61,9 @@ bench or run that shows it. The last column says whether that run exists yet.
      - serious
      - Nominal characterisation once a run, and only the front residue and a comparator
        bank under each draw.
-     - CI time of a whole run, recorded in the README. The model bench is not built.
+     - CI time of a whole run, recorded in the README. Each mismatch sample is a run of its
+       own under signoff, so the model bench characterises every block in each run, and the
+       blocks are simulated for the fewest cycles that the fits need.
    * - 8
      - The front op-amp's offset reaches the residue as 1.2 times its value.
      - minor
@@ -71,12 +73,14 @@ bench or run that shows it. The last column says whether that run exists yet.
      - The comparator offset budget ignored the threshold network's gain of about 0.68.
      - minor
      - 10 mV rms at the comparator itself.
-     - Comparator offset under mismatch in the model bench. Not built.
+     - Thresholds bench, rows ``flash_trip_error`` and ``stage_trip_error``, and the model
+       bench's trip points under each sample's draw. Run in CI.
    * - 10
      - The digit sum spans exactly 0 to 1023, so an out-of-range flag could never rise.
      - minor
      - No out-of-range flag. An input beyond full scale saturates at 0 or 1023.
-     - Logic bench and a converter run at +1.0 V. Not built.
+     - Logic bench through the model at +-0.9 V, +-1.2 V and +-2.0 V, row
+       ``logic_failures``. Runs in CI. No transistor run at +1.0 V is built.
    * - 11
      - 86 dB of op-amp gain with 0.1 pF more at the summing node gives 71.7 dB of loop gain.
      - minor
@@ -113,8 +117,7 @@ A second reading of the plan found three more cases.
      - Rows of the project's own, ``valid_codes`` and ``valid_codes_swing``, allow no code
        after the flag that lies more than 1 LSB from settled, in either wake-up case, at every
        corner.
-     - Benches wakeup and wakeup_swing. The flag is not built yet, so the rows stand in the
-       pending list.
+     - Benches wakeup and wakeup_swing at every corner. Run in CI.
    * - 15
      - Stage 3 has full bias and a half-size load, and stage 7 drives only the last flash, so
        a margin taken at stage 2 and stage 4 alone misses the worst amplifier.
@@ -223,3 +226,25 @@ the rows named below are in the results tables of the README.
        and the comments and names were corrected.
      - Stage-loop, bias and power-down benches, and the converter and wake-up benches for
        the loaded bridges. Run in CI.
+
+Building the data-valid flag found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The logic's clock is CLK gated by PD. A release while CLK is high gives it a short
+       first edge, which the reset synchroniser counts, so DV rose one period early and kept
+       one period of the wake-up margin in place of two.
+     - minor
+     - The count takes 18 edges, two periods after the latest wake-up even when the first
+       edge is short.
+     - Wake-up benches, rows ``valid_codes`` and ``valid_codes_swing``, and the logic bench,
+       which checks DV at the 18th edge, with the planted fault ``wake_count_preset``. Run in
+       CI.
