@@ -7,8 +7,9 @@ the same input through bootstrapped switches of one size, each loaded by 250 fF,
 top-plate switches scaled to their plates, so the two paths sample at the same instant. The
 flash thresholds come from the comparators' input coupling capacitors, and no resistor
 string is used anywhere. Six copies of one 1.5-bit stage cell and a 2-bit flash follow. The
-conversion logic aligns the stage digits and adds them with redundant-digit correction.
-Nothing is trimmed.
+conversion logic aligns the stage digits, adds them with redundant-digit correction and
+raises the data-valid flag DV once the converter has woken up. Nothing is trimmed. The
+datasheet is `doc/datasheet.md`.
 
 ```
  INP/INN ─┬─ boot switches ─ front MDAC (x4) ─ stage 2 ─ stage 3 ─ stage 4 … stage 7 ─ flash 8
@@ -157,6 +158,14 @@ A sample taken on a falling CLK edge appears on D after the fifth rising edge th
 | sicapo_ctrl | `rtl/sicapo_ctrl.sv` | digit alignment, correction, output register, PD reset synchroniser, wake-up counter and DV |
 | sicapo_model | `model/sicapo_model.sv` | real-number model of the pipeline, around `rtl/sicapo_ctrl.sv` |
 
+The real-number model `model/sicapo_model.sv` follows the pipeline stage by stage: each
+sampling network lags the input by its time constant, each comparator trips at its own
+point, each MDAC's residue follows its fitted transfer with the capacitor ratios of the
+sample's draw, and kT/C and op-amp noise are seeded Gaussian terms. Its digits pass through
+`rtl/sicapo_ctrl.sv` itself. The parameters come from block runs made at the same corner and
+mismatch sample by `scripts/model_parameters.py`, described in
+`doc/model_characterisation.rst`.
+
 The benches run the logic synthesised by Yosys from the RTL: as XSPICE gates and flip-flops
 in the converter and wake-up benches, and as kit standard cells at transistor level in the
 power-down bench. `scripts/logic_netlist.py` writes both netlists into `build/logic`.
@@ -187,7 +196,7 @@ whole run named above, read from its run folders, with every core busy.
 
 | Bench | What runs | Minutes a run |
 |---|---|---|
-| converter | whole converter, 16-sample coherent sine at 3/16 of the clock, after a sampling run that finds the MDAC's sampling instant | 13.7 to 16.3 |
+| converter | whole converter, 16-sample coherent sine at 3/16 of the clock, after a sampling run that finds the MDAC's sampling instant, then the model's block characterisation and the model on the same samples | CONVERTER_MINUTES |
 | wakeup | whole converter from the power-down operating point at +0.4 V | 10.1 to 11.8 |
 | wakeup_swing | the same with an input alternating ±0.78 V from sample to sample | 10.6 to 12.4 |
 | powerdown | whole converter with the logic as kit cells, clock held high then low, ff_hot only | 13.4 |
@@ -200,6 +209,9 @@ whole run named above, read from its run folders, with every core busy.
 | stage_loop | ota_stage in the networks of stages 2, 3, 4 to 6 and 7 | 0.1 |
 | bias | bias cell start-up and VCM buffer loop | 0.1 |
 | core_residue | front core configuration, the extracted core loaded by the next stage's sampling network | 3.3 to 3.7 |
+| model | block characterisation for the model (stage-1 and stage-cell residues at real timing, trip points, sampling lags, `.noise`), then the model on 4096 points, three mismatch samples a corner | MODEL_MINUTES |
+| logic | self-checking bench of the logic around the model, and the reset test, in Icarus | under 0.1 |
+| flow | the kit's OpenROAD flow on sicapo_ctrl to a routed layout, timed at slow and fast corners | FLOW_MINUTES |
 
 The whole of `.ci/run` took 49 minutes on eight cores in that run, against an aim of 30.
 Its runs take about 350 CPU minutes together, a third of them in the residue bench, and the
