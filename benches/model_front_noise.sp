@@ -74,20 +74,20 @@ XCORE bfp b1p b2p b3p bfn b1n b2n b3n o1p o1n vrefp vrefn vcm ibf
 + pre pd vdda vssa front_core
 XS2 o1p o1n o2p o2n vrefp vrefn vcm ib2 ph2 ph2b ph2e ph1 ph1b lat1 pre pd q2h q2l vdda vssa stage_cell side={stage_side}
 
-* The nodes that hold charge only are set for the operating point through 1e15 H, a short
-* at DC that is open and silent from 1 Hz up. Each summing node is held 0.5 mV from its
-* output, because at exactly zero residue the operating point does not converge at ss_cold.
-* The CMFB node takes the level that the refresh leaves, OUTcm - CMC = VCM - IBIAS. It is
-* named xcore.xota.cmc in the schematic core and xcore.xota_cmc in the extracted one, so
-* both are held and the absent one is a stub. Stage 2's CMFB node drives nothing that stage
-* 1 sees, and 1 Gohm holds it, as in the front-loop bench.
+* The nodes that hold charge only are set for the operating point. Each summing node is held
+* 0.5 mV from its output through 1e15 H, a short at DC that is open and silent from 1 Hz up,
+* because at exactly zero residue the operating point does not converge at ss_cold. Each
+* CMFB node takes the level that the refresh leaves, OUTcm - CMC = VCM - IBIAS, through
+* 1 Gohm, because with a harder hold the operating point of a mismatch sample does not
+* converge. Stage 1's CMFB node is named xcore.xota.cmc in the schematic core and
+* xcore.xota_cmc in the extracted one, so both are held and the absent one is a stub.
 VHOLDP hold_p xcore.sp 0.5m
 LHOLDP o1p hold_p 1e15
 VHOLDN hold_n xcore.sn -0.5m
 LHOLDN o1n hold_n 1e15
 BHOLD1 cmfb1 0 v = v(ibf) + 0.5*(v(o1p) + v(o1n)) - v(vcm)
-LHOLD1 cmfb1 xcore.xota.cmc 1e15
-LHOLD1E cmfb1 xcore.xota_cmc 1e15
+RHOLD1 cmfb1 xcore.xota.cmc 1e9
+RHOLD1E cmfb1 xcore.xota_cmc 1e9
 BHOLD2 cmfb2 0 v = v(ib2) + 0.5*(v(o2p) + v(o2n)) - v(vcm)
 RHOLD2 cmfb2 xs2.xota.ctrl 1e9
 
