@@ -99,9 +99,8 @@ XMD6 ib6 ib6 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * KLU breaks .noise, and the operating point converges at every corner with the Sparse
-* solver and a start at the held output levels. Under some mismatch draws it converges only
-* with 1e12 ohm from each node to ground, which moves the noise by less than 0.2%.
-.option sparse rshunt=1e12
+* solver and a start at the held output levels.
+.option sparse
 .nodeset v(o1p)=0.9 v(o1n)=0.9
 
 .control
