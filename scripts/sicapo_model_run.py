@@ -20,7 +20,7 @@ WARMUP = 4
 
 
 def compile_model(folder):
-    program = os.path.join(folder, "sicapo_model.vvp")
+    program = os.path.abspath(os.path.join(folder, "sicapo_model.vvp"))
     result = subprocess.run(["iverilog", "-g2012", "-o", program] + [os.path.join(ROOT, s) for s in SOURCES],
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -35,8 +35,8 @@ def run(folder, parameters, inputs, slopes, mismatch_seed=None, noise_seed=None)
         raise measure.MeasureError("the model needs one slope for each input")
     program = compile_model(folder)
 
-    stimulus = os.path.join(folder, "model_stimulus.txt")
-    codes_path = os.path.join(folder, "model_codes.txt")
+    stimulus = os.path.abspath(os.path.join(folder, "model_stimulus.txt"))
+    codes_path = os.path.abspath(os.path.join(folder, "model_codes.txt"))
     padded = np.concatenate([np.full(WARMUP, inputs[0]), inputs, np.full(LATENCY, inputs[-1])])
     padded_slopes = np.concatenate([np.zeros(WARMUP), slopes, np.zeros(LATENCY)])
     with open(stimulus, "w") as text:

@@ -22,7 +22,7 @@ datasheet is `doc/datasheet.md`.
 
 The tables below are written by `scripts/results_table.py` (`make tables` after a whole
 run) from the figures of the whole runs of both configurations that `.ci/run` made on a clean
-clone of commit cb29803 on 2026-12-21. A row is judged at every corner unless the specification names
+clone of commit b11e3ec on 2026-12-21. A row is judged at every corner unless the specification names
 fewer, and a row with mismatch samples shows its worst sample at each corner. The margin is
 the worst distance inside the limit over the corners, in the row's unit. The column From is
 signoff's name for the netlists, which is schematic wherever any block of the bench comes
@@ -83,11 +83,11 @@ Configuration front_core:
 | residue_error | at most 0.8 | mV | 0.35 | 0.283 | 0.431 | 0.369 | layout | met |
 <!-- end of results table -->
 
-The rows sndr and model_agreement wait for the real-number model, and the logic, flow and
-data-valid rows for their parts. They stand in `signoff/pending` with every other open item,
-and CI prints that list. The stretch row sfdr gates nothing and waits for the model. The
-corner crossings that the specification's ranges allow are in `doc/crossings.md` and
-`doc/core_crossings.md`.
+The SNDR and SFDR rows come from the real-number model, with parameters simulated in the
+same run at the same corner and mismatch sample, and the row model_agreement compares the
+model with the transistors on the converter bench's own samples. The stretch row sfdr gates
+nothing. Open items stand in `signoff/pending`, which CI prints. The corner crossings that
+the specification's ranges allow are in `doc/crossings.md` and `doc/core_crossings.md`.
 
 ## Layout
 
@@ -218,6 +218,7 @@ Its runs take about 350 CPU minutes together, a third of them in the residue ben
 last residue run ended the run. The time stands in `signoff/pending`.
 
 Noise is not simulated in any transient bench, because ngspice's devices are silent there.
+The model's noise terms are estimates from `.noise` and kT/C.
 
 Design failures met on the way are described in `doc/failures/`, and the review of the plan
 and of the first cut, with the run that covers each finding, is in `doc/design_review.rst`.
