@@ -36,15 +36,15 @@ Configuration sicapo:
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| sndr | at least 56 | dB |  |  |  |  |  | not run |
-| sfdr | at least 72 | dB |  |  |  |  |  | not run |
-| conversion_typical | at most 2 | LSB | 0.552 |  |  | 1.45 | schematic | met |
-| conversion | at most 2 | LSB | 0.552 | 0.61 | 0.578 | 1.39 | schematic | met |
-| model_agreement | at most 2 | dB |  |  |  |  |  | not run |
-| power | at most 11 | mW | 3.01 |  |  | 7.99 | schematic | met |
+| sndr | at least 56 | dB | 59.5 | 59.3 | 59.2 | 3.24 | model on schematic blocks, worst of 3 samples | met |
+| sfdr | at least 72 | dB | 74.2 | 78.3 | 73.2 | 1.17 | model on schematic blocks | stretch, printed only |
+| conversion_typical | at most 2 | LSB | 0.553 |  |  | 1.45 | schematic | met |
+| conversion | at most 2 | LSB | 0.553 | 0.61 | 0.506 | 1.39 | schematic | met |
+| model_agreement | at most 2 | dB | 0.427 | 0 | 0 | 1.57 | schematic | met |
+| power | at most 11 | mW | 3.02 |  |  | 7.98 | schematic | met |
 | wakeup | at most 2 | us | 0.651 | 0.651 | 0.651 | 1.35 | schematic | met |
 | wakeup_fast | at most 1 | us | 0.651 | 0.651 | 0.651 | 0.349 | schematic | stretch, printed only |
-| powerdown_current | at most 5 | uA |  |  | 0.553 | 4.45 | schematic | met |
+| powerdown_current | at most 5 | uA |  |  | 0.556 | 4.44 | schematic | met |
 | residue_error | at most 0.8 | mV | 0.354 | 0.298 | 0.443 | 0.357 | schematic | met |
 | loop_gain | at least 72 | dB | 81.5 | 82.6 | 73.4 | 1.45 | schematic | met |
 | front_phase_margin | at least 60 | deg | 91 | 100 | 88.7 | 28.7 | schematic | met |
@@ -54,17 +54,17 @@ Configuration sicapo:
 | stage_cm_phase_margin | at least 45 | deg | 83.1 | 78.7 | 87.3 | 33.7 | schematic | met |
 | vcm_phase_margin | at least 45 | deg | 97.1 | 97.2 | 97.2 | 52.1 | schematic | met |
 | bias_startup | at most 1 | us | 0.195 | 0.209 | 0.119 | 0.791 | schematic | met |
-| logic_failures | at most 0 | count |  |  |  |  |  | not run |
-| logic_reset | at most 0 | count |  |  |  |  |  | not run |
-| flow_setup_slack | at least 0 | ns |  |  |  |  |  | not run |
-| flow_hold_slack | at least 0 | ns |  |  |  |  |  | not run |
-| flow_violations | at most 0 | count |  |  |  |  |  | not run |
+| logic_failures | at most 0 | count | 0 |  |  | 0 | configured | met |
+| logic_reset | at most 0 | count | 0 |  |  | 0 | configured | met |
+| flow_setup_slack | at least 0 | ns | 9.73 |  |  | 9.73 | configured | met |
+| flow_hold_slack | at least 0 | ns | 0.191 |  |  | 0.191 | configured | met |
+| flow_violations | at most 0 | count | 0 |  |  | 0 | configured | met |
 | threshold_digits | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | wakeup_late_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | wakeup_swing | at most 2 | us | 1.05 | 1.45 | 0.851 | 0.549 | schematic | met |
 | wakeup_swing_late_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
-| valid_codes | at most 0 | count |  |  |  |  |  | not run |
-| valid_codes_swing | at most 0 | count |  |  |  |  |  | not run |
+| valid_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
+| valid_codes_swing | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | stage_loop_gain | at least 58 | dB | 59.9 | 59.2 | 59.6 | 1.16 | schematic | met |
 | bias_front_current | at least 14.5 and at most 27.3 | uA | 19.4 | 14.6 | 27.3 | 0.0308 | schematic | met |
 | bias_stage_current | at least 7.2 and at most 13.7 | uA | 9.71 | 7.29 | 13.6 | 0.0515 | schematic | met |
@@ -196,26 +196,27 @@ whole run named above, read from its run folders, with every core busy.
 
 | Bench | What runs | Minutes a run |
 |---|---|---|
-| converter | whole converter, 16-sample coherent sine at 3/16 of the clock, after a sampling run that finds the MDAC's sampling instant, then the model's block characterisation and the model on the same samples | CONVERTER_MINUTES |
-| wakeup | whole converter from the power-down operating point at +0.4 V | 10.1 to 11.8 |
-| wakeup_swing | the same with an input alternating ±0.78 V from sample to sample | 10.6 to 12.4 |
-| powerdown | whole converter with the logic as kit cells, clock held high then low, ff_hot only | 13.4 |
-| residue | stage 1 loaded by stage 2, 64 levels each following its mirror, and 12 threshold probes | 30.9 to 35.0 |
-| thresholds | stage-1 flash and a stage cell, trip points by bisection, three mismatch samples a corner | 5.6 to 8.5 a sample |
-| mdac_mismatch | stage-1 MDAC loaded by stage 2, gain error and offset, three mismatch samples a corner | 2.3 to 2.8 a sample |
-| plates | plate reset and threshold settling of the three comparator networks, input alternating ±0.8 V | 3.9 to 4.1 |
-| sampling | stage-1 flash and MDAC sampling a full-scale sine at half the clock rate | 3.6 to 4.0 |
-| front_loop | schematic front core fed from the bias cell and loaded by stage 2, loop probes at three residues | 1.3 to 1.9 |
+| converter | whole converter, 16-sample coherent sine at 3/16 of the clock, after a sampling run that finds the MDAC's sampling instant, then the model's block characterisation and the model on the same samples | 23.9 to 27.3 |
+| wakeup | whole converter from the power-down operating point at +0.4 V | 11.7 to 14.1 |
+| wakeup_swing | the same with an input alternating ±0.78 V from sample to sample | 12.1 to 14.5 |
+| powerdown | whole converter with the logic as kit cells, clock held high then low, ff_hot only | 16.7 |
+| residue | stage 1 loaded by stage 2, 64 levels each following its mirror, and 12 threshold probes | 37.6 to 42.9 |
+| thresholds | stage-1 flash and a stage cell, trip points by bisection, three mismatch samples a corner | 8.3 to 11.4 a sample |
+| mdac_mismatch | stage-1 MDAC loaded by stage 2, gain error and offset, three mismatch samples a corner | 2.4 to 3.4 a sample |
+| plates | plate reset and threshold settling of the three comparator networks, input alternating ±0.8 V | 3.9 to 4.3 |
+| sampling | stage-1 flash and MDAC sampling a full-scale sine at half the clock rate | 3.3 to 3.9 |
+| front_loop | schematic front core fed from the bias cell and loaded by stage 2, loop probes at three residues | 1.5 to 2.5 |
 | stage_loop | ota_stage in the networks of stages 2, 3, 4 to 6 and 7 | 0.1 |
 | bias | bias cell start-up and VCM buffer loop | 0.1 |
-| core_residue | front core configuration, the extracted core loaded by the next stage's sampling network | 3.3 to 3.7 |
-| model | block characterisation for the model (stage-1 and stage-cell residues at real timing, trip points, sampling lags, `.noise`), then the model on 4096 points, three mismatch samples a corner | MODEL_MINUTES |
+| core_residue | front core configuration, the extracted core loaded by the next stage's sampling network | 3.6 to 3.8 |
+| model | block characterisation for the model (stage-1 and stage-cell residues at real timing, trip points, sampling lags, `.noise`), then the model on 4096 points, three mismatch samples a corner | 7.9 to 9.8 a sample |
 | logic | self-checking bench of the logic around the model, and the reset test, in Icarus | under 0.1 |
-| flow | the kit's OpenROAD flow on sicapo_ctrl to a routed layout, timed at slow and fast corners | FLOW_MINUTES |
+| flow | the kit's OpenROAD flow on sicapo_ctrl to a routed layout, timed at slow and fast corners | 5.3 |
 
-The whole of `.ci/run` took 49 minutes on eight cores in that run, against an aim of 30.
-Its runs take about 350 CPU minutes together, a third of them in the residue bench, and the
-last residue run ended the run. The time stands in `signoff/pending`.
+The runs of the converter's configuration took about 550 CPU minutes in that run, before
+its planted faults, against an aim of 30 minutes for the whole of `.ci/run` on eight cores.
+The residue bench alone takes 38 to 43 minutes a corner, and the model bench about 9 minutes
+for each of its twelve runs. The time stands in `signoff/pending`.
 
 Noise is not simulated in any transient bench, because ngspice's devices are silent there.
 The model's noise terms are estimates from `.noise` and kT/C.
