@@ -22,8 +22,10 @@ datasheet is `doc/datasheet.md`.
 
 The tables below are written by `scripts/results_table.py` (`make tables` after a whole
 run) from the figures of the whole runs of both configurations that `.ci/run` made on a clean
-clone of commit b11e3ec on 2026-12-21. A row is judged at every corner unless the specification names
-fewer, and a row with mismatch samples shows its worst sample at each corner. The margin is
+clone of commit b11e3ec on 2026-12-21. A row is judged at every corner unless the
+specification names fewer, and a row with mismatch samples shows its worst sample at each
+corner. The logic and flow rows are judged once, and signoff names their netlists
+configured. The margin is
 the worst distance inside the limit over the corners, in the row's unit. The column From is
 signoff's name for the netlists, which is schematic wherever any block of the bench comes
 from its schematic. In the converter's configuration every bench that holds the drawn front
