@@ -80,8 +80,8 @@ middle. The brackets lie half a step off the nominal thresholds, so that a trip 
 ends mid-bracket. A bracket that closes on an end of its range fails the run. The six flash
 comparators take turns on the flash input, and the stage comparators and the last flash
 take turns on inputs of their own. The last flash runs in the phases of a stage that samples
-in phase 1, which changes nothing at its comparators and lets it decide with the stage
-comparators.
+in phase 1, not in those of stage 8, so that it decides with the stage comparators and the
+run takes fewer time steps.
 
 Noise
 -----
