@@ -123,3 +123,13 @@ Name                                        Unit      Content
 ``front_ktc``, ``stage_ktc``, ``half_ktc``  V         sampling kT/C, differential rms at the stage's input
 ``stage_cap_sigma``, ``half_cap_sigma``     1         relative sigma of a stage's gain from its capacitors
 ==========================================  ========  =======================================================
+
+Limits of the characterisation
+------------------------------
+
+The phases are sources at the clock generator's nominal timing, and ``clock_gen`` itself is
+not simulated here. The full-bias cell is loaded as stage 3 is, so stage 2, which drives a
+full-size stage 3, is not measured. Under mismatch the fitted stage gains already hold the
+draw of the two measured cells, and the model draws ``stage_cap_sigma`` and
+``half_cap_sigma`` for every stage on top of it. The noise of the stage cells is that of
+``ota_stage`` alone, and kT/C leaves out the summing nodes' parasitic capacitance.
