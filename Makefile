@@ -130,6 +130,8 @@ TABLE_SOURCES = $(foreach config,$(CONFIG) $(filter-out $(CONFIG),$(CONFIGS)),$(
 tables:
 	$(PYTHON) scripts/results_table.py readme README.md $(TABLE_SOURCES)
 	$(PYTHON) scripts/results_table.py readme doc/datasheet.md $(TABLE_SOURCES)
+	$(PYTHON) scripts/bench_times.py README.md build/ci_seconds.txt \
+	  $(foreach config,$(CONFIG) $(filter-out $(CONFIG),$(CONFIGS)),$(basename $(notdir $(config))) build/signoff/$(basename $(notdir $(config)))/spec)
 
 # Every configuration runs whole, side by side: make -j2 -O signoff
 signoff: $(CONFIGS:signoff/%.toml=signoff-%)

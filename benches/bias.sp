@@ -125,5 +125,6 @@ echo "ib_front_ua = $&ib_front_ua"
 echo "ib_stage_ua = $&ib_stage_ua"
 echo "supply_ua = $&supply_ua"
 echo "pd_supply_ua = $&pd_supply_ua"
+rusage time
 .endc
 .end

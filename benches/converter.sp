@@ -69,5 +69,6 @@ echo "power_mw = $&power_mw"
 
 wrdata converter.dat v(inp_source) v(inn_source) v(xdut.ph1e)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+rusage time
 .endc
 .end

@@ -69,5 +69,6 @@ set num_threads=1
 save v(inp_source) v(inn_source) v(ph1e) v(ph2e) v(o1p) v(o1n) v(vrefp) v(vrefn)
 run
 wrdata core_residue.dat v(inp_source) v(inn_source) v(ph1e) v(ph2e) v(o1p) v(o1n) v(vrefp) v(vrefn)
+rusage time
 .endc
 .end

@@ -112,5 +112,6 @@ wrdata plates.dat v(vdda) v(pd) v(vcm) v(vrefp) v(vrefn) v(inp_source) v(inn_sou
 + v(xflash.xs4.tp) v(xflash.xs4.tn) v(xflash.xs5.tp) v(xflash.xs5.tn) v(xflash.xs6.tp) v(xflash.xs6.tn)
 + v(xs7.xcomparators.xh.tp) v(xs7.xcomparators.xh.tn) v(xs7.xcomparators.xl.tp) v(xs7.xcomparators.xl.tn)
 + v(xback.x1.tp) v(xback.x1.tn) v(xback.x2.tp) v(xback.x2.tn) v(xback.x3.tp) v(xback.x3.tn)
+rusage time
 .endc
 .end

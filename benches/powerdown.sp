@@ -55,5 +55,6 @@ let supply = -i(vdda) - i(vddd) + abs(i(vrefp)) + abs(i(vrefn))
 meas tran clock_high avg supply from=21.2u to=21.4u
 meas tran clock_low avg supply from=41.2u to=41.4u
 echo "$&clock_high $&clock_low" > powerdown.txt
+rusage time
 .endc
 .end

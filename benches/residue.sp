@@ -1,4 +1,4 @@
-Sicapo stage-1 residue, 64 levels each following its mirror, and threshold probes
+Sicapo stage-1 residue at the ends and middles of the digit ranges, and threshold probes
 
 .include $ROOT/spice/front_mdac.spice
 .include $ROOT/spice/flash_front.spice
@@ -8,9 +8,9 @@ Sicapo stage-1 residue, 64 levels each following its mirror, and threshold probe
 .include $ROOT/build/stdcells.spice
 
 * Sample n is taken on the falling clock edge at 100 ns + n x 100 ns, and the input
-* moves 10 ns after that edge, while stage 1 amplifies. Power-down is released at 100 ns,
-* and samples 12 to 75 are the 64 levels +-12.5 mV x (2j + 1), each followed by its
-* mirror, at least 12.5 mV from every threshold. Samples 76 to 87 lie 5 mV below and
+* moves 10 ns after that edge, while stage 1 amplifies. Power-down is released at 100 ns.
+* From sample 12 the levels lie at both ends of every digit's range, 12.5 mV inside it,
+* and at its middle, each followed by its mirror. The last 12 samples lie 5 mV below and
 * above each threshold.
 .param period=100n
 
@@ -25,7 +25,7 @@ RREFP vrefp_source vrefp 1
 VREFN vrefn_source 0 0.5
 RREFN vrefn_source vrefn 1
 
-* input levels, written by scripts/residue_levels.py into the build folder
+* input levels and record length, written by scripts/residue_levels.py into the build folder
 .include $ROOT/build/residue_input.spice
 RINP inp_source inp 25
 RINN inn_source inn 25
@@ -58,7 +58,7 @@ XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 * tightened from its default of 10 fC, which on the comparators' femtofarad nodes let ngspice
 * step 0.2 ns through a latch decision and decide inputs of 30 mV wrongly.
 .option klu reltol=1e-3 chgtol=1e-15
-.tran 0.1n 8.9u 0 2n
+.tran 0.1n {record_end} 0 2n
 
 .control
 set num_threads=1
@@ -67,5 +67,6 @@ save v(inp_source) v(inn_source) v(ph1e) v(ph2e) v(o1p) v(o1n) v(vrefp) v(vrefn)
 run
 wrdata residue.dat v(inp_source) v(inn_source) v(ph1e) v(ph2e) v(o1p) v(o1n) v(vrefp) v(vrefn)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+rusage time
 .endc
 .end

@@ -207,5 +207,6 @@ let worst = vecmax(abs(flash_error))
 echo "flash_error_mv = $&worst"
 let worst = vecmax(abs(stage_error))
 echo "stage_error_mv = $&worst"
+rusage time
 .endc
 .end

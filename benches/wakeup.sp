@@ -1,6 +1,7 @@
 Sicapo wake-up from a long power-down at +0.4 V
 
-.param wake_case=0
+* PD falls with the clock, at the start of an amplify phase
+.param wake_case=0 release=200n
 .include $ROOT/spice/sicapo.spice
 .include $ROOT/spice/front_mdac.spice
 .include $ROOT/spice/flash_front.spice
@@ -19,5 +20,6 @@ save v(inp_source) v(inn_source) v(xdut.ph1e) v(pd) v(dv)
 run
 wrdata wakeup.dat v(inp_source) v(inn_source) v(xdut.ph1e) v(pd) v(dv)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+rusage time
 .endc
 .end

@@ -1,8 +1,8 @@
 * Power-down holds from the start, so the run begins at the power-down operating point,
-* and is released at 200 ns. The deck that includes this file sets wake_case: 0 holds
-* +0.4 V, and 1 alternates +-0.78 V from one sample to the next, moving 10 ns after each
-* sampling edge.
-.param period=100n
+* and is released at the deck's release time. The deck that includes this file sets
+* wake_case: 0 holds +0.4 V, and 1 alternates +-0.78 V from one sample to the next, moving
+* 10 ns after each sampling edge. The record ends six codes after DV rises at every corner.
+.param period=100n record_end=2.6u
 .param high_level={0.9 + (1 - wake_case)*0.2 + wake_case*0.39}
 .param low_level={0.9 + (1 - wake_case)*0.2 - wake_case*0.39}
 
@@ -24,7 +24,7 @@ RINN inn_source inn 25
 
 VCLK clk_source 0 pulse(0 {vddd} 50n 100p 100p 49.9n {period})
 RCLK clk_source clk 50
-VPD pd 0 pulse({vddd} 0 200n 100p 100p 1 2)
+VPD pd 0 pulse({vddd} 0 {release} 100p 100p 1 2)
 
 XDUT inp inn vrefp vrefn vcm clk pd d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dv vdda vssa vddd vssd sicapo
 
@@ -35,5 +35,5 @@ XDUT inp inn vrefp vrefn vcm clk pd d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dv vdda vssa v
 * residue benches run without it, because it moved their error by 0.07 mV.
 .option klu reltol=1e-3 xtrtol=7 bypass=1
 
-.tran 0.1n 3.2u 0 2n
+.tran 0.1n {record_end} 0 2n
 

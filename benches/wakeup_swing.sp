@@ -1,6 +1,8 @@
 Sicapo wake-up from a long power-down, input alternating +-0.78 V
 
-.param wake_case=1
+* PD falls while the clock is high, halfway through a sampling phase, so that the clock
+* generator starts on the runt edge that the data-valid count allows for
+.param wake_case=1 release=175n
 .include $ROOT/spice/sicapo.spice
 .include $ROOT/spice/front_mdac.spice
 .include $ROOT/spice/flash_front.spice
@@ -19,5 +21,6 @@ save v(inp_source) v(inn_source) v(xdut.ph1e) v(pd) v(dv)
 run
 wrdata wakeup.dat v(inp_source) v(inn_source) v(xdut.ph1e) v(pd) v(dv)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+rusage time
 .endc
 .end

@@ -4,8 +4,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import residue_levels as residue
 
-# both ends of every digit's input range, 12.5 mV inside it, each followed by its mirror
-EDGES = [0.0875, 0.1125, 0.2875, 0.3125, 0.4875, 0.5125, 0.7875]
 PHASE2_START = 1.8e-9
 DIGIT_DELAY = 2.8e-9
 PHASE2_END = 50e-9
@@ -14,8 +12,9 @@ DIGIT_SOURCE_OHMS = 200
 
 
 def levels():
+    # both ends of every digit's input range, each followed by its mirror
     sequence = []
-    for level in EDGES:
+    for level in residue.BAND_ENDS:
         sequence += [level, -level]
     return sequence
 

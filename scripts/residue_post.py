@@ -4,13 +4,14 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import residue_levels
 import sicapo_measure as measure
 
-FIRST_SAMPLE_TIME = 1.3e-6
-PERIOD = 100e-9
-LEVELS = 64
-PROBES = 12
-THRESHOLDS = np.array([-0.5, -0.3, -0.1, 0.1, 0.3, 0.5])
+PERIOD = residue_levels.PERIOD
+FIRST_SAMPLE_TIME = (residue_levels.FIRST + 1) * PERIOD
+LEVELS = len(residue_levels.residue_levels())
+PROBES = len(residue_levels.probes())
+THRESHOLDS = np.array(residue_levels.THRESHOLDS)
 GAIN = 4
 
 # Stage 2's top-plate switch kicks the stage-1 outputs as the early phase falls, so the

@@ -112,12 +112,12 @@ def table(config, values, corners=None, only_run=False):
     return f"Configuration {name}:\n\n" + "\n".join(lines)
 
 
-def replace_between_markers(text, content):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise TableError("the document needs one pair of results-table markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{content}\n{END}{tail}"
+def replace_between_markers(text, content, begin=BEGIN, end=END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError("the document needs one pair of table markers")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{content}\n{end}{tail}"
 
 
 def merged_values(paths):

@@ -122,3 +122,21 @@ def test_residue_is_read_just_before_the_early_phase_falls():
     ends = residue_post.amplify_ends(time, data, samples)
     assert ends == pytest.approx([50e-9 - residue_post.READ_AHEAD, 150e-9 - residue_post.READ_AHEAD], abs=0.2e-9)
     assert residue_post.READ_AHEAD == pytest.approx(1e-9)
+
+
+def test_residue_levels_span_every_digit_range_clear_of_thresholds():
+    sequence = residue_levels.residue_levels()
+    assert sequence[0] == 0.0
+    assert all(sequence[i + 1] == -sequence[i] for i in range(1, len(sequence), 2))
+    distances = [abs(level - threshold) for level in sequence for threshold in residue_levels.THRESHOLDS]
+    assert min(distances) >= 0.0125 - 1e-12
+    for digit in range(-3, 4):
+        assert sum(residue_post.ideal_digit(level) == digit for level in sequence) == 3
+
+
+def test_residue_probes_and_record_end():
+    probes = residue_levels.probes()
+    assert len(probes) == 12
+    assert all(abs(abs(probe - threshold) - 0.005) < 1e-12 for probe, threshold
+               in zip(probes, np.repeat(residue_levels.THRESHOLDS, 2)))
+    assert residue_levels.record_end(residue_levels.levels()) == pytest.approx(4.6e-6)
