@@ -248,3 +248,39 @@ Building the data-valid flag found one more case.
      - Wake-up benches, rows ``valid_codes`` and ``valid_codes_swing``, and the logic bench,
        which checks DV at the 18th edge, with the planted fault ``wake_count_preset``. Run in
        CI.
+
+A review of the landed converter, made from its netlists, its layout script and the folders
+of a whole run, found five more cases and several lesser ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - At +0.4 V the stage-1 residue is 4 x 0.4 - 2 x 0.8 = 0, and so is every later
+       residue, so the code is 767 or 768 whether or not the op-amps, the CMFB and VCM
+       have settled. The row wakeup read 0.651 us at every corner, the pipeline's latency
+       after the second sample, and the stretch row wakeup_fast was printed as met on that
+       figure alone.
+     - serious
+     - The locked row keeps the specification's definition. The README and the datasheet
+       say what each wake-up figure shows, and the stretch row ``wakeup_swing_fast`` holds
+       the wake-up with the input alternating between +0.78 V and -0.78 V to 1 us. The
+       datasheet gives what sets that wake-up at ss_cold, the bias cell's preset time.
+     - Wake-up benches, rows ``wakeup``, ``wakeup_swing`` and ``wakeup_swing_fast``, at
+       every corner. Run in CI.
+   * - 27
+     - Both wake-up benches released PD on a falling CLK edge, so the release while CLK is
+       high, with the short first edge that the DV count allows for, never ran on
+       transistors.
+     - serious
+     - The swing bench releases PD at 175 ns, halfway through a high CLK phase, and the
+       hold bench on the falling edge, so the two benches cover both phases with no extra
+       run.
+     - Wake-up swing bench, rows ``valid_codes_swing`` and ``wakeup_swing_late_codes``, at
+       every corner. Run in CI.

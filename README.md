@@ -91,6 +91,14 @@ model with the transistors on the converter bench's own samples. The stretch row
 nothing. Open items stand in `signoff/pending`, which CI prints. The corner crossings that
 the specification's ranges allow are in `doc/crossings.md` and `doc/core_crossings.md`.
 
+The row wakeup keeps the specification's definition, a DC input of +0.4 V, at which the
+stage-1 residue and every later residue are zero. Its figure is therefore the pipeline's
+latency after the first samples and shows nothing of the settling of the op-amps, their
+CMFB or VCM, and the stretch row wakeup_fast on the same figure says no more. The analog
+wake-up is the row wakeup_swing, with the input alternating between +0.78 V and −0.78 V from
+one sample to the next, where every stage carries a large residue. Its stretch row
+wakeup_swing_fast holds it to the specification's 1 us, and the datasheet gives what sets it.
+
 ## Layout
 
 The stage-1 MDAC core is drawn by `layout/front_core.tcl` in Magic and described in
@@ -193,32 +201,35 @@ The code is the weighted count of comparators above threshold,
 
 ## Benches
 
-Each run takes one core. The times below are the minutes of one run at each corner in the
-whole run named above, read from its run folders, with every core busy.
+Each run takes one core.
 
-| Bench | What runs | Minutes a run |
-|---|---|---|
-| converter | whole converter, 16-sample coherent sine at 3/16 of the clock, after a sampling run that finds the MDAC's sampling instant, then the model's block characterisation and the model on the same samples | 23.9 to 27.3 |
-| wakeup | whole converter from the power-down operating point at +0.4 V | 11.7 to 14.1 |
-| wakeup_swing | the same with an input alternating ±0.78 V from sample to sample | 12.1 to 14.5 |
-| powerdown | whole converter with the logic as kit cells, clock held high then low, ff_hot only | 16.7 |
-| residue | stage 1 loaded by stage 2, 64 levels each following its mirror, and 12 threshold probes | 37.6 to 42.9 |
-| thresholds | stage-1 flash and a stage cell, trip points by bisection, three mismatch samples a corner | 8.3 to 11.4 a sample |
-| mdac_mismatch | stage-1 MDAC loaded by stage 2, gain error and offset, three mismatch samples a corner | 2.4 to 3.4 a sample |
-| plates | plate reset and threshold settling of the three comparator networks, input alternating ±0.8 V | 3.9 to 4.3 |
-| sampling | stage-1 flash and MDAC sampling a full-scale sine at half the clock rate | 3.3 to 3.9 |
-| front_loop | schematic front core fed from the bias cell and loaded by stage 2, loop probes at three residues | 1.5 to 2.5 |
-| stage_loop | ota_stage in the networks of stages 2, 3, 4 to 6 and 7 | 0.1 |
-| bias | bias cell start-up and VCM buffer loop | 0.1 |
-| core_residue | front core configuration, the extracted core loaded by the next stage's sampling network | 3.6 to 3.8 |
-| model | block characterisation for the model (stage-1 and stage-cell residues at real timing, trip points, sampling lags, `.noise`), then the model on 4096 points, three mismatch samples a corner | 7.9 to 9.8 a sample |
-| logic | self-checking bench of the logic around the model, and the reset test, in Icarus | under 0.1 |
-| flow | the kit's OpenROAD flow on sicapo_ctrl to a routed layout, timed at slow and fast corners | 5.3 |
+| Bench | What runs |
+|---|---|
+| converter | whole converter, 16-sample coherent sine at 3/16 of the clock, after a sampling run that finds the MDAC's sampling instant, then the model's block characterisation and the model on the same samples |
+| wakeup | whole converter from the power-down operating point at +0.4 V, PD released on a falling CLK edge |
+| wakeup_swing | the same with an input alternating ±0.78 V from sample to sample, PD released while CLK is high |
+| powerdown | whole converter with the logic as kit cells, clock held high then low, ff_hot only |
+| residue | stage 1 loaded by stage 2, at both ends and the middle of every digit's input range, each level followed by its mirror, then 12 threshold probes |
+| thresholds | stage-1 flash and a stage cell, trip points by bisection, three mismatch samples a corner |
+| mdac_mismatch | stage-1 MDAC loaded by stage 2, gain error and offset, three mismatch samples a corner |
+| plates | plate reset and threshold settling of the three comparator networks, input alternating ±0.8 V |
+| sampling | stage-1 flash and MDAC sampling a full-scale sine at half the clock rate |
+| front_loop | schematic front core fed from the bias cell and loaded by stage 2, loop probes at three residues |
+| stage_loop | ota_stage in the networks of stages 2, 3, 4 to 6 and 7 |
+| bias | bias cell start-up and VCM buffer loop |
+| core_residue | front core configuration, the extracted core loaded by the next stage's sampling network |
+| model | block characterisation for the model (stage-1 and stage-cell residues at real timing, trip points, sampling lags, `.noise`), then the model on 4096 points, three mismatch samples a corner |
+| logic | self-checking bench of the logic around the model, and the reset test, in Icarus |
+| flow | the kit's OpenROAD flow on sicapo_ctrl to a routed layout, timed at slow and fast corners |
 
-The runs of the converter's configuration took about 550 CPU minutes in that run, before
-its planted faults, against an aim of 30 minutes for the whole of `.ci/run` on eight cores.
-The residue bench alone takes 38 to 43 minutes a corner, and the model bench about 9 minutes
-for each of its twelve runs. The time stands in `signoff/pending`.
+The table below is written by `scripts/bench_times.py` (`make tables`) from the run folders
+of the whole run named under Results. Each figure is the CPU time that ngspice counts for
+the analyses of one run, summed over the decks of a command bench, and the logic and flow
+benches, which run no ngspice, are timed from their run folders. The wall time is that of
+the README's test command in `.ci/run`.
+
+<!-- bench times, generated by scripts/bench_times.py; do not edit by hand -->
+<!-- end of bench times -->
 
 Noise is not simulated in any transient bench, because ngspice's devices are silent there.
 The model's noise terms are estimates from `.noise` and kT/C.

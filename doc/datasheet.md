@@ -63,7 +63,9 @@ receiver should capture them on the falling edge of CLK.
 
 PD is asynchronous. While it is high, every bias branch, the start-up circuit, the VCM
 buffer and the clock generator are off, the bootstrapped switches are open, and the logic
-holds D at 0 and DV low. PD must be held high until both supplies are valid, because the
+holds D at 0 and DV low. VCM is then held only by its on-chip decoupling capacitor, so it
+drifts with leakage and must not be loaded in power-down. The bias generator presets it
+again when PD falls. PD must be held high until both supplies are valid, because the
 logic is reset only by PD and the bias generator starts from its power-down state.
 
 When PD falls, the bias generator starts and presets the common-mode feedback capacitors and
@@ -71,13 +73,34 @@ VCM, the op-amps settle and the pipeline fills. DV rises after a fixed count of 
 cycles from the release. The logic counts 18 rising edges of its clock, which is CLK
 gated by PD, and DV rises with the code of the last one. The count covers the latest
 wake-up of the transistor benches, 1.45 us at ss_cold with an input alternating between
-+0.78 V and −0.78 V, and two clock periods of margin. A release while CLK is high gives the
++0.78 V and −0.78 V and PD released on a falling CLK edge, and two clock periods of margin. A release while CLK is high gives the
 gated clock a short first edge that counts too, so DV rises 1.65 to 1.75 us after the
 release, depending on the clock phase. Every code while DV is high is within 1 LSB of
 its settled value at every corner, for a DC input and for an input alternating between
 +0.78 V and −0.78 V from one sample to the next (rows valid_codes and valid_codes_swing).
 A PD pulse of any length, even shorter than a clock period, clears DV at once and restarts
 the count when it ends.
+
+The wake-up is the time from the release of PD to the first code within 1 LSB of its
+settled value. With the specification's DC input of +0.4 V (row wakeup) the stage-1
+residue is 4 × 0.4 − 2 × 0.8 = 0 V, and so is every later residue, so the code is right as
+soon as the flash and the last stage decide, whether or not the op-amps, their common-mode
+feedback and VCM have settled. That figure is the pipeline's latency after the first
+samples, not the analog wake-up. With the input alternating between +0.78 V and −0.78 V
+(row wakeup_swing) every stage carries a large residue, and the figure shows the analog
+wake-up. The stretch row wakeup_swing_fast holds it to 1 us.
+
+At ss_cold the analog wake-up is set by the bias generator's preset time. PRE holds every
+CMFB capacitor at its preset level until a ramp capacitor, charged by a fraction of the
+reference current, crosses an inverter's threshold. Both the capacitor and the resistor that
+sets the current are high at ss_cold, so PRE falls 0.83 us after the release there, against
+0.62 us at tt. The first sample taken after PRE falls is coded within 1 LSB, and it
+leaves the output register 4.5 periods later, so the wake-up is the preset time, up to one
+period to the next sample, and the latency: 1.38 us at ss_cold with PD released while CLK is
+high. These figures come from a run of the wakeup_swing deck at ss_cold on commit da0cf42
+that saved PRE and the stage outputs as well. In that run the output common mode of stage 2
+was still 0.25 V below VCM at the first good sample and rose over the following
+microseconds, which the differential residues reject.
 
 ## Electrical characteristics
 
