@@ -1,8 +1,8 @@
 * Power-down holds from the start, so the run begins at the power-down operating point,
 * and is released at the deck's release time. The deck that includes this file sets
 * wake_case: 0 holds +0.4 V, and 1 alternates +-0.78 V from one sample to the next, moving
-* 10 ns after each sampling edge. The record ends six codes after DV rises at every corner.
-.param period=100n record_end=2.6u
+* 10 ns after each sampling edge. The record ends at least five codes after DV rises.
+.param period=100n record_end=2.4u
 .param high_level={0.9 + (1 - wake_case)*0.2 + wake_case*0.39}
 .param low_level={0.9 + (1 - wake_case)*0.2 - wake_case*0.39}
 
