@@ -45,11 +45,9 @@ VPD pd 0 pulse({vddd} 0 100n 100p 100p 1 2)
 
 XDUT inp inn vrefp vrefn vcm clk pd d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dv vdda vssa vddd vssd sicapo
 
-* KLU and the default tolerance keep the run within its CPU budget. The logic's XSPICE
-* gates and bridges are digital, so the tighter truncation limit that ngspice sets for
-* XSPICE devices is lifted. Device bypass, which skips a device whose terminals have not
-* moved, takes a fifth off the run and moved the code error at tt by 0.001 LSB. The
-* residue benches run without it, because it moved their error by 0.07 mV.
+* xtrtol lifts the tighter truncation limit that ngspice sets for XSPICE devices, which
+* only the digital logic uses. Bypass takes a fifth off the run and moved the code error by
+* 0.001 LSB, but the residue benches run without it, because it moved their error by 0.07 mV.
 .option klu reltol=1e-3 xtrtol=7 bypass=1
 
 .tran 0.1n 3.3u 0 2n

@@ -40,9 +40,8 @@ VPD pd 0 pwl(0 0 370n 0 370.1n {vddd})
 
 XDUT inp inn vrefp vrefn vcm clk pd d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dv vdda vssa vddd vssd sicapo
 
-* KLU keeps the run within its CPU budget. Gear integration is used because the
-* trapezoidal rule rings at every 100 ns step of the idle run, with the supply currents
-* alternating in sign by several uA, and the references' currents are taken as magnitudes.
+* Gear integration, because the trapezoidal rule rings by several uA at every 100 ns step
+* of the idle run. The references' currents are taken as magnitudes.
 .option klu method=gear
 
 .tran 1n 41.4u 0 100n
