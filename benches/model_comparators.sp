@@ -75,17 +75,18 @@ XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 set num_threads=1
 
 * Each comparator's trip point is found by bisection, one probe a sample, the two stage
-* comparators taking turns on their input and the three of the last flash on theirs. Five
-* halvings bring each bracket of 160 mV to 5 mV. The brackets lie half a step off the
-* nominal thresholds, so that a trip point there ends mid-bracket. A bracket that closes on
-* an end of its range means a trip point outside it, which the script rejects.
-let probes = 15
+* comparators taking turns on their input and the three of the last flash on theirs. The
+* last flash's four halvings bring each bracket of 160 mV to 10 mV, and the stage
+* comparators' six to 2.5 mV. The brackets lie half a step of 10 mV off the nominal
+* thresholds, so that a trip point there ends mid-bracket. A bracket that closes on an end
+* of its range means a trip point outside it, which the script rejects.
+let probes = 12
 let stage_threshold = 0.2 - 0.4*vector(2)
-let stage_low = stage_threshold - 0.0775
-let stage_high = stage_threshold + 0.0825
+let stage_low = stage_threshold - 0.075
+let stage_high = stage_threshold + 0.085
 let last_threshold = 0.4*vector(3) - 0.4
-let last_low = last_threshold - 0.0775
-let last_high = last_threshold + 0.0825
+let last_low = last_threshold - 0.075
+let last_high = last_threshold + 0.085
 let k = 0
 while k < 2
   let bound_low = stage_low[$&k]

@@ -73,14 +73,14 @@ XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 set num_threads=1
 
 * Each comparator's trip point is found by bisection, one probe a sample after the ramps
-* and levels, with the six comparators taking turns. Five halvings bring each bracket of
-* 160 mV to 5 mV. The brackets lie half a step off the nominal thresholds, so that a trip
+* and levels, with the six comparators taking turns. Four halvings bring each bracket of
+* 160 mV to 10 mV. The brackets lie half a step off the nominal thresholds, so that a trip
 * point there ends mid-bracket. A bracket that closes on an end of its range means a trip
 * point outside it, which the script rejects.
-let probes = 30
+let probes = 24
 let threshold = 0.2*vector(6) - 0.5
-let low = threshold - 0.0775
-let high = threshold + 0.0825
+let low = threshold - 0.075
+let high = threshold + 0.085
 let k = 0
 while k < 6
   let bound_low = low[$&k]

@@ -23,8 +23,10 @@ RREFP vrefp_source vrefp 1
 VREFN vrefn_source 0 0.5
 RREFN vrefn_source vrefn 1
 
-* input levels and stage-1 digits, written into the run folder by the same script
+* input levels and stage-1 digits, and the transistors' capacitances on the summing nodes,
+* read for kT/C, written into the run folder by the same script
 .include model_residue_input.spice
+.include model_summing_nodes.spice
 RINP inp_source inp 25
 RINN inn_source inn 25
 
@@ -50,7 +52,9 @@ XMD3 ib3 ib3 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMD6 ib6 ib6 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.option klu reltol=1e-3
+* At ss_cold the operating point fails both kinds of gmin stepping before source stepping
+* finds it, so gmin stepping is skipped, which halves its time.
+.option klu reltol=1e-3 gminsteps=0
 .tran 0.1n {stop_time} 0 2n
 
 .control

@@ -20,7 +20,8 @@ BOLTZMANN = 1.380649e-23
 
 # The runs start from an operating point, which leaves the bootstrap capacitors empty and
 # the op-amps' common modes some tens of mV from where the clocked circuit keeps them, so
-# the first two samples only warm the circuit up.
+# the first two samples only warm the circuit up. With one, the ramps that follow give a
+# sampling lag 8% short.
 WARMUP = 2
 
 FRONT_THRESHOLDS = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
@@ -30,8 +31,8 @@ FRONT_THRESHOLDS = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
 # so those stages take them with digits of every value.
 LEVELS = [0.0375, 0.115, 0.2675, 0.3325, 0.485, 0.5325, 0.7875]
 
-# After the warm-up, two samples ramp through zero at the slope of a full-scale sine at
-# half the clock rate, rising and then falling, and give the sampling lags.
+# Two samples ramp through zero at the slope of a full-scale sine at half the clock rate,
+# rising and then falling, and give the sampling lags.
 RAMP_SLOPE = 2 * math.pi * 5e6 * REFERENCE
 RAMP_HALF_SPAN = 8e-9
 RAMPS = [1, -1]
@@ -61,6 +62,22 @@ NOISE_RANGE = (1e-7, 1e-2)
 SIGMA_RANGE = (0.0, 0.01)
 POLY_PROBE_CAP = 1e-12
 
+# The bisections end on brackets this wide or narrower. A trip point 5 mV off moves a
+# stage-1 digit within 100 mV of redundancy, and a code of the last flash by 1/80 LSB.
+TRIP_RESOLUTION = 10e-3
+
+# Each stage's summing nodes sp and sn, in the subcircuit that holds them, with the instance
+# that the residue deck simulates and the time from the first ramp's sampling edge at which
+# its devices are read, 2 ns before its top-plate switch opens: stage 1 and XS3 sample as
+# PH1E falls, XS2 as PH2E falls half a period later.
+SUMMING_NODES = {
+    "front": ("front_core", "xfront.xcore", -2e-9),
+    "stage": ("stage_cell", "xs2", PERIOD / 2 - 3e-9),
+    "half": ("stage_cell", "xs3", -2e-9),
+}
+SAMPLING_UNITS = {"front": 4, "stage": 2, "half": 2}
+DEVICE_CAPACITANCE = {"gate": "cgg", "drain": "capbd", "source": "capbs"}
+
 DIGIT_NAMES = {-3: "m3", -2: "m2", -1: "m1", 0: "0", 1: "p1", 2: "p2", 3: "p3"}
 
 TRIP_NAMES = {
@@ -87,27 +104,39 @@ def sequence():
 
 def sampling_edge(index):
     # sample 0 is the first ramp, and the warm-up samples come before it
-    return (WARMUP + index + 1) * PERIOD
+    return (WARMUP + index + 0.5) * PERIOD
 
 
-def input_points(sign, levels):
-    """Corners of one side's input: zero while warming up, the ramps, then each level,
-    each set 10 ns after the sampling edge before it."""
+def residue_samples():
+    return [("ramp", direction) for direction in RAMPS] + [("level", level) for level in sequence()]
+
+
+def flash_samples():
+    return [("ramp", direction) for direction in RAMPS] + [("level", level) for level in FLASH_CALIBRATION + [0.0]]
+
+
+def sample_indices(kind):
+    return [index for index, (each, _) in enumerate(residue_samples()) if each == kind]
+
+
+def input_points(sign, samples):
+    """Corners of one side's input: zero while warming up, then each sample, a level or a
+    ramp through zero, set 10 ns after the sampling edge before it."""
     span = RAMP_SLOPE * RAMP_HALF_SPAN
     points = [(0.0, COMMON_MODE)]
     previous = 0.0
-    for index, direction in enumerate(RAMPS):
+    for index, (kind, value) in enumerate(samples):
         start = sampling_edge(index - 1) + INPUT_DELAY
         edge = sampling_edge(index)
-        points += [(start, COMMON_MODE + sign * previous / 2),
-                   (start + INPUT_EDGE, COMMON_MODE - sign * direction * span / 2),
-                   (edge - RAMP_HALF_SPAN, COMMON_MODE - sign * direction * span / 2),
-                   (edge + RAMP_HALF_SPAN, COMMON_MODE + sign * direction * span / 2)]
-        previous = direction * span
-    for index, level in enumerate(levels, len(RAMPS)):
-        start = sampling_edge(index - 1) + INPUT_DELAY
-        points += [(start, COMMON_MODE + sign * previous / 2), (start + INPUT_EDGE, COMMON_MODE + sign * level / 2)]
-        previous = level
+        points.append((start, COMMON_MODE + sign * previous / 2))
+        if kind == "ramp":
+            points += [(start + INPUT_EDGE, COMMON_MODE - sign * value * span / 2),
+                       (edge - RAMP_HALF_SPAN, COMMON_MODE - sign * value * span / 2),
+                       (edge + RAMP_HALF_SPAN, COMMON_MODE + sign * value * span / 2)]
+            previous = value * span
+        else:
+            points.append((start + INPUT_EDGE, COMMON_MODE + sign * value / 2))
+            previous = value
     return points
 
 
@@ -119,7 +148,8 @@ def digit_points(comparator, kind):
     active = "0" if kind in ("pb", "nb") else "{vdd}"
     threshold = FRONT_THRESHOLDS[comparator]
     points = [(0.0, idle)]
-    for index, level in enumerate([0.0] * (WARMUP + len(RAMPS)) + sequence(), -WARMUP):
+    levels = [value if kind == "level" else 0.0 for kind, value in residue_samples()]
+    for index, level in enumerate([0.0] * WARMUP + levels, -WARMUP):
         above = level > threshold
         if above == (kind in ("p", "pb")):
             start = sampling_edge(index) + DIGIT_DELAY
@@ -140,7 +170,7 @@ def pwl_lines(name, nodes, points):
 def residue_input():
     lines = ["* generated by scripts/model_parameters.py: levels and stage-1 digits of model_residue"]
     for name, node, sign in (("VINP", "inp_source", 1), ("VINN", "inn_source", -1)):
-        points = [(time, f"{value:.6g}") for time, value in input_points(sign, sequence())]
+        points = [(time, f"{value:.6g}") for time, value in input_points(sign, residue_samples())]
         lines += pwl_lines(name, f"{node} 0", points)
     for comparator in range(len(FRONT_THRESHOLDS)):
         for kind in ("p", "n", "pb", "nb"):
@@ -148,9 +178,11 @@ def residue_input():
             lines += pwl_lines(f"V{node.upper()}", f"{node}_source 0", digit_points(comparator, kind))
             lines.append(f"R{node.upper()} {node}_source {node} {DIGIT_SOURCE_OHMS}")
 
-    # the last level reaches XS3's residue one and a half periods after it is sampled
-    samples = len(RAMPS) + len(sequence())
-    lines.append(f".param stop_time={sampling_edge(samples - 1) + 1.5 * PERIOD + 5e-9:.6g}")
+    # A level reaches XS3's residue one and a half periods after it is sampled, and a ramp
+    # the stage-1 residue half a period after it is.
+    stop = max([sampling_edge(index) + 1.5 * PERIOD for index in sample_indices("level")]
+               + [sampling_edge(index) + 0.5 * PERIOD for index in sample_indices("ramp")])
+    lines.append(f".param stop_time={stop + 5e-9:.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -159,7 +191,7 @@ def flash_input():
     # start at zero
     lines = ["* generated by scripts/model_parameters.py: ramps and levels of the input of model_flash"]
     for name, nodes, sign in (("VINPR", "inp_step inp_level", 1), ("VINNR", "inn_step inn_level", -1)):
-        points = [(time, f"{value - COMMON_MODE:.6g}") for time, value in input_points(sign, FLASH_CALIBRATION + [0.0])]
+        points = [(time, f"{value - COMMON_MODE:.6g}") for time, value in input_points(sign, flash_samples())]
         lines += pwl_lines(name, nodes, points)
     lines.append(f".param first_probe={len(RAMPS) + len(FLASH_CALIBRATION)}")
     return "\n".join(lines) + "\n"
@@ -188,21 +220,22 @@ def unit_sides(path=os.path.join(ROOT, "spice", "sicapo.spice")):
 
 def read_residues(path):
     time, data = measure.read_columns(path, RESIDUE_COLUMNS)
-    count = len(RAMPS) + len(sequence())
+    count = len(residue_samples())
+    after = np.array(sample_indices("level")) + 1
     edges = measure.falling_edges(time, data["ph1e"])
     edges = edges[edges > sampling_edge(0) - PERIOD / 2]
     ends = measure.falling_edges(time, data["ph2e"])
-    if len(edges) < count + 1 or len(ends) == 0:
+    if len(edges) < max(count, after[-1] + 1) or len(ends) == 0:
         raise measure.MeasureError(f"only {len(edges)} sampling edges in the record")
-    edges = edges[:count + 1]
-    if ends[-1] <= edges[count]:
+    if ends[-1] <= max(edges[count - 1], edges[after[-1]]):
         raise measure.MeasureError("the record ends before XS3 has amplified the last level")
 
     # stage 1 amplifies after each edge and XS2 takes its residue as PH2E falls, then XS2
     # amplifies until the next PH1E falls and XS3 until the PH2E after that
     front_read = np.array([ends[np.searchsorted(ends, edge)] for edge in edges[:count]]) - READ_AHEAD
-    stage_read = edges[1:count + 1] - READ_AHEAD
-    half_read = np.array([ends[np.searchsorted(ends, edge)] for edge in edges[1:count + 1]]) - READ_AHEAD
+    stage_read = edges[after] - READ_AHEAD
+    half_read = np.array([ends[np.searchsorted(ends, edge)] for edge in edges[after]]) - READ_AHEAD
+    edges = edges[:count]
 
     def residue(instants, name):
         return np.interp(instants, time, data[f"{name}p"] - data[f"{name}n"])
@@ -215,8 +248,8 @@ def read_residues(path):
         return high.astype(int) + low.astype(int) - 1
 
     return {
-        "time": time, "data": data, "edges": edges[:count],
-        "inputs": np.interp(edges[:count], time, data["inp"] - data["inn"]),
+        "time": time, "data": data, "edges": edges,
+        "inputs": np.interp(edges, time, data["inp"] - data["inn"]),
         "front": residue(front_read, "o1"),
         "stage": residue(stage_read, "o2"), "stage_digits": digits(stage_read, "q2"),
         "half": residue(half_read, "o3"), "half_digits": digits(half_read, "q3"),
@@ -263,19 +296,18 @@ def check_fit(name, gain, cubic, offsets, misfit):
 
 
 def residue_parameters(residues):
-    count = len(RAMPS)
-    inputs = residues["inputs"][count:]
+    levels = sample_indices("level")
+    inputs = residues["inputs"][levels]
     if np.any(np.abs(inputs - np.array(sequence())) > 5e-3):
         raise measure.MeasureError("a sampled input lies more than 5 mV from its level")
 
     # each stage cell takes the residue before it, with the digit that its comparators chose
     digits = [front_digit(level) for level in sequence()]
+    front = residues["front"][levels]
     fits = {
-        "front": fit_residue(inputs, digits, residues["front"][count:], 4, range(-3, 4)),
-        "stage": fit_residue(residues["front"][count:], residues["stage_digits"][count:],
-                             residues["stage"][count:], 2, range(-1, 2)),
-        "half": fit_residue(residues["stage"][count:], residues["half_digits"][count:],
-                            residues["half"][count:], 2, range(-1, 2)),
+        "front": fit_residue(inputs, digits, front, 4, range(-3, 4)),
+        "stage": fit_residue(front, residues["stage_digits"], residues["stage"], 2, range(-1, 2)),
+        "half": fit_residue(residues["stage"], residues["half_digits"], residues["half"], 2, range(-1, 2)),
     }
     result = {}
     for name, (gain, cubic, offsets, misfit) in fits.items():
@@ -315,11 +347,11 @@ def sampling_lag(time, vin, clock, edges, held):
 
 
 def mdac_tau(residues, parameters):
-    count = len(RAMPS)
+    ramps = sample_indices("ramp")
     held = [held_input(residue, parameters["front_gain"], parameters["front_cubic"],
-                       parameters["front_offset_0"]) for residue in residues["front"][:count]]
+                       parameters["front_offset_0"]) for residue in residues["front"][ramps]]
     time, data = residues["time"], residues["data"]
-    return sampling_lag(time, data["inp"] - data["inn"], data["ph1e"], residues["edges"][:count], held)
+    return sampling_lag(time, data["inp"] - data["inn"], data["ph1e"], residues["edges"][ramps], held)
 
 
 def flash_tau(path):
@@ -354,8 +386,8 @@ def trip_parameters(log, kinds):
             low, high = bracket(log, kind, index)
             if not low < high:
                 raise measure.MeasureError(f"the {kind} bracket {index} is empty")
-            if high - low > 5e-3 + 1e-9:
-                raise measure.MeasureError(f"the {kind} bracket {index} is wider than 5 mV")
+            if high - low > TRIP_RESOLUTION + 1e-9:
+                raise measure.MeasureError(f"the {kind} bracket {index} is wider than {TRIP_RESOLUTION * 1e3:g} mV")
             result[name] = (low + high) / 2
     return result
 
@@ -392,32 +424,151 @@ def printed_number(log, name):
     return value
 
 
-def sampling_units(netlist):
-    # the MIM units whose top plates are the stage-1 summing node sp, as (w, l) in um
+def netlist_text(path):
     try:
-        text = open(netlist).read()
+        return open(path).read()
     except OSError as error:
-        raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
-    body = re.search(r"^\.subckt\s+front_core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if body is None:
-        raise measure.MeasureError(f"{netlist} holds no front_core")
-    units = []
-    for line in body.group(0).splitlines():
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+
+
+def subcircuits(text):
+    # each subcircuit's ports and element lines, with continuation lines joined
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = {}
+    current = None
+    for line in lines:
         words = line.split()
-        if len(words) < 4 or not words[0].upper().startswith("X"):
+        if not words or words[0].startswith("*"):
             continue
-        if words[3].lower() != "sky130_fd_pr__cap_mim_m3_1" or words[1].lower() != "sp":
-            continue
-        size = {key.lower(): float(value) for key, value in re.findall(r"\b([wlWL])=([0-9.]+)", line)}
-        if "w" not in size or "l" not in size:
-            raise measure.MeasureError(f"a sampling unit in {netlist} has no size: {line}")
-        units.append((size["w"], size["l"]))
-    if len(units) != 4:
-        raise measure.MeasureError(f"{netlist} has {len(units)} units on the summing node, expected 4")
-    return units
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            current = {"ports": [w.lower() for w in words[2:] if "=" not in w], "elements": []}
+            found[words[1].lower()] = current
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["elements"].append(words)
+    return found
 
 
-def noise_parameters(log, parameters, front_units, stage_side, half_side, kelvin):
+def si_value(word):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", word.strip().lower())
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    try:
+        return float(match.group(1)) * scale[match.group(2)]
+    except (AttributeError, ValueError) as error:
+        raise measure.MeasureError(f"{word} is not a capacitance") from error
+
+
+def node_elements(text, top, node, prefix):
+    """What hangs on a node of a subcircuit, through the levels below it: MIM units as
+    (w, l, other node), capacitors as (other node, farads), and transistor terminals as
+    (device path for ngspice, terminal), each terminal a gate, drain or source."""
+    circuits = subcircuits(text)
+    if top not in circuits:
+        raise measure.MeasureError(f"the netlist holds no {top}")
+    found = {"units": [], "capacitors": [], "terminals": []}
+
+    def walk(name, node, path, depth):
+        for words in circuits[name]["elements"]:
+            positional = []
+            for word in words:
+                if "=" in word:
+                    break
+                positional.append(word.lower())
+            kind = positional[0][0]
+            if kind == "c" and len(positional) >= 4 and node in positional[1:3]:
+                other = positional[2] if positional[1] == node else positional[1]
+                found["capacitors"].append((other, si_value(positional[3])))
+            if kind != "x" or node not in positional[1:-1]:
+                continue
+            model, pins = positional[-1], positional[1:-1]
+            instance = f"{path}.{positional[0]}"
+            if model == "sky130_fd_pr__cap_mim_m3_1":
+                size = {key.lower(): value for key, value in re.findall(r"\b([wlWL])=([0-9.]+)", " ".join(words))}
+                other = pins[1] if pins[0] == node else pins[0]
+                found["units"].append((float(size["w"]) if "w" in size else None,
+                                       float(size["l"]) if "l" in size else None, other))
+            elif re.fullmatch(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", model):
+                if len(pins) != 4:
+                    raise measure.MeasureError(f"{instance} has {len(pins)} terminals, not 4")
+                for terminal, pin in zip(("drain", "gate", "source"), pins[:3]):
+                    if pin == node:
+                        found["terminals"].append((f"@m.{instance}.m{model}", terminal))
+            elif model in circuits and depth < 8:
+                for port, pin in zip(circuits[model]["ports"], pins):
+                    if pin == node:
+                        walk(model, port, instance, depth + 1)
+
+    walk(top, node.lower(), prefix.lower(), 0)
+    return found
+
+
+def summing_nodes(netlist):
+    """What hangs on each summing node of the residue deck's three stages, from the netlist
+    that the run simulates and the stage cell's own file."""
+    text = netlist_text(netlist) + netlist_text(os.path.join(ROOT, "spice", "stage_cell.spice"))
+    nodes = {}
+    for name, (circuit, instance, _) in SUMMING_NODES.items():
+        for side in ("p", "n"):
+            nodes[(name, side)] = node_elements(text, circuit, f"s{side}", instance)
+    return nodes
+
+
+def device_probes(nodes):
+    # each transistor's capacitance on a summing node, read in the sampling phase
+    lines = ["* generated by scripts/model_parameters.py: device capacitances on the summing nodes"]
+    for (name, side), found in nodes.items():
+        instant = sampling_edge(0) + SUMMING_NODES[name][2]
+        for index, (path, terminal) in enumerate(found["terminals"]):
+            vector = f"{path}[{DEVICE_CAPACITANCE[terminal]}]"
+            lines += [f".save {vector}", f".meas tran {name}_{side}_{index} find {vector} at={instant:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def node_capacitances(log, nodes, unit_count):
+    """Sampling units, signal capacitance beside them and parasitic capacitance of each
+    summing node. A capacitor to a unit's own bottom plate carries signal as the unit does,
+    and every other capacitor and each device's capacitance only adds to the sampled charge
+    noise."""
+    result = {}
+    for (name, side), found in nodes.items():
+        units = [(w, l) for w, l, _ in found["units"]]
+        if len(units) != unit_count[name]:
+            raise measure.MeasureError(f"the {name} summing node s{side} has {len(units)} units, expected "
+                                       f"{unit_count[name]}")
+        if not any(terminal == "gate" for _, terminal in found["terminals"]):
+            raise measure.MeasureError(f"the {name} summing node s{side} reaches no op-amp input")
+        plates = {other for _, _, other in found["units"]}
+        fringe = sum(value for other, value in found["capacitors"] if other in plates)
+        parasitic = sum(value for other, value in found["capacitors"] if other not in plates)
+        for index in range(len(found["terminals"])):
+            value = measured_number(log, f"{name}_{side}_{index}")
+            if not 0 < value < 1e-12:
+                raise measure.MeasureError(f"a device on the {name} summing node shows {value:.3g} F")
+            parasitic += value
+        result[(name, side)] = (units, fringe, parasitic)
+    return result
+
+
+def measured_number(log, name):
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the run measured {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise measure.MeasureError(f"the run measured {name} as {found[0]}") from error
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"the run measured {name} as {found[0]}")
+    return value
+
+
+def noise_parameters(log, parameters, capacitances, stage_side, half_side, kelvin):
     area_cap = printed_number(log, "mim_area_cap")
     side_bias = printed_number(log, "mim_side_bias") * 1e6
     mismatch = printed_number(log, "mim_mismatch")
@@ -433,19 +584,24 @@ def noise_parameters(log, parameters, front_units, stage_side, half_side, kelvin
     def capacitance(width, length):
         return area_cap * (width + side_bias) * (length + side_bias)
 
-    # Each side samples kT/C on its sampling capacitors, and the two sides are independent,
-    # so the differential input takes 2 kT/C. Stage 1 samples on all four units of a side,
-    # and a stage cell on both of its own.
-    sampling_cap = {
-        "front": sum(capacitance(w, l) for w, l in front_units),
-        "stage": 2 * capacitance(stage_side, stage_side),
-        "half": 2 * capacitance(half_side, half_side),
-    }
+    # The top-plate switch leaves kT x C_total of charge noise on its summing node, which
+    # the signal capacitance refers to the input. The two sides are independent. Stage 1
+    # samples on all four units of a side, and a stage cell on both of its own, whose
+    # sides stand in for the netlist's parameter.
+    sides = {"stage": stage_side, "half": half_side}
+    variance = {}
+    for (name, _), (units, fringe, parasitic) in capacitances.items():
+        units = [(sides[name], sides[name]) if w is None else (w, l) for w, l in units]
+        signal = sum(capacitance(w, l) for w, l in units) + fringe
+        variance[name] = variance.get(name, 0.0) + BOLTZMANN * kelvin * (signal + parasitic) / signal ** 2
+
     result = {}
     for name, gain in (("front", 4), ("stage", 2), ("half", 2)):
         output = printed_number(log, f"{name}_output_noise")
         result[f"{name}_noise"] = output / (gain * parameters[f"{name}_gain"])
-        result[f"{name}_ktc"] = math.sqrt(2 * BOLTZMANN * kelvin / sampling_cap[name])
+        if name not in variance:
+            raise measure.MeasureError(f"no summing node of the {name} stage was read")
+        result[f"{name}_ktc"] = math.sqrt(variance[name])
 
     # a stage's gain is the ratio of its two units, each drawn on its own
     for name, side in (("stage", stage_side), ("half", half_side)):
@@ -490,7 +646,12 @@ def characterise(run):
         with open(run.path(name), "w") as out:
             out.write(text)
 
-    simulate(run, "model_residue")
+    nodes = summing_nodes(run.netlist)
+    with open(run.path("model_summing_nodes.spice"), "w") as out:
+        out.write(device_probes(nodes))
+
+    log = simulate(run, "model_residue")
+    capacitances = node_capacitances(log, nodes, SAMPLING_UNITS)
     residues = read_residues(run.path("model_residue.dat"))
     parameters = residue_parameters(residues)
     parameters["mdac_tau"] = mdac_tau(residues, parameters)
@@ -502,8 +663,7 @@ def characterise(run):
     parameters.update(trip_parameters(log, ["stage", "last"]))
 
     log = simulate(run, "model_front_noise") + simulate(run, "model_stage_noise")
-    parameters.update(noise_parameters(log, parameters, sampling_units(run.netlist), stage_side,
-                                       half_side, corner_kelvin()))
+    parameters.update(noise_parameters(log, parameters, capacitances, stage_side, half_side, corner_kelvin()))
 
     check_range(parameters)
     with open(run.path("model_parameters.txt"), "w") as text:

@@ -99,11 +99,11 @@ def synthetic_residues():
     stage = transfer(front, stage_digits, 2, STAGE_GAIN, STAGE_CUBIC, STAGE_OFFSETS)
     half_digits = np.array([int(v > 0.2) - int(v < -0.2) for v in stage])
     half = transfer(stage, half_digits, 2, STAGE_GAIN, STAGE_CUBIC, STAGE_OFFSETS)
+    # the ramps come first and are read at stage 1 alone
     ramps = np.zeros(len(model.RAMPS))
     return {
         "inputs": np.concatenate([ramps, inputs]), "front": np.concatenate([ramps, front]),
-        "stage": np.concatenate([ramps, stage]), "stage_digits": np.concatenate([ramps, stage_digits]).astype(int),
-        "half": np.concatenate([ramps, half]), "half_digits": np.concatenate([ramps, half_digits]).astype(int),
+        "stage": stage, "stage_digits": stage_digits, "half": half, "half_digits": half_digits,
     }
 
 
@@ -121,8 +121,8 @@ def test_parameters_take_each_offset_by_its_digit():
 
 def test_levels_reach_every_digit_of_every_stage():
     residues = synthetic_residues()
-    assert set(residues["stage_digits"][2:].tolist()) == {-1, 0, 1}
-    assert set(residues["half_digits"][2:].tolist()) == {-1, 0, 1}
+    assert set(residues["stage_digits"].tolist()) == {-1, 0, 1}
+    assert set(residues["half_digits"].tolist()) == {-1, 0, 1}
     assert {model.front_digit(level) for level in model.sequence()} == set(range(-3, 4))
 
 
@@ -131,8 +131,9 @@ def test_levels_follow_their_mirrors_and_keep_clear_of_thresholds():
     assert all(levels[i + 1] == -levels[i] for i in range(0, len(levels), 2))
     assert min(abs(v - t) for v in levels for t in model.FRONT_THRESHOLDS) >= 0.0125 - 1e-12
     residues = synthetic_residues()
-    for name in ("front", "stage"):
-        assert min(abs(abs(v) - 0.2) for v in residues[name][2:]) >= 0.05 - 1e-3
+    levels = model.sample_indices("level")
+    for name, values in (("front", residues["front"][levels]), ("stage", residues["stage"])):
+        assert min(abs(abs(v) - 0.2) for v in values) >= 0.05 - 1e-3, name
 
 
 def test_fit_bounds_reject_a_broken_stage():
@@ -210,9 +211,17 @@ def test_trip_points_reject_a_bracket_at_its_range_end_or_garbled():
         model.trip_parameters(swapped, ["last"])
 
 
+def bare_nodes(front_parasitic=0.0):
+    # four 11 um units a side for stage 1 and two units a side for each stage cell
+    nodes = {("front", side): ([(11.0, 11.0)] * 4, 0.0, front_parasitic) for side in ("p", "n")}
+    for name in ("stage", "half"):
+        nodes.update({(name, side): ([(None, None)] * 2, 0.0, 0.0) for side in ("p", "n")})
+    return nodes
+
+
 def test_noise_from_a_known_log():
     parameters = {"front_gain": 0.99, "stage_gain": 0.98, "half_gain": 0.97}
-    result = model.noise_parameters(open(case("noise.log")).read(), parameters, [(11, 11)] * 4, 9.85, 6.92, 300.15)
+    result = model.noise_parameters(open(case("noise.log")).read(), parameters, bare_nodes(), 9.85, 6.92, 300.15)
     assert result["front_noise"] == pytest.approx(4e-4 / (4 * 0.99), rel=1e-9)
     assert result["stage_noise"] == pytest.approx(5e-4 / (2 * 0.98), rel=1e-9)
     assert result["half_noise"] == pytest.approx(6e-4 / (2 * 0.97), rel=1e-9)
@@ -228,18 +237,76 @@ def test_noise_from_a_known_log():
     assert result["half_cap_sigma"] == pytest.approx(9.401e-4, rel=1e-3)
 
 
+def test_parasitic_capacitance_raises_the_sampled_noise():
+    # a quarter of the signal capacitance more on each summing node raises the charge noise
+    # by root 1.25, referred to the input through the unchanged signal capacitance
+    parameters = {"front_gain": 1.0, "stage_gain": 1.0, "half_gain": 1.0}
+    log = open(case("noise.log")).read()
+    result = model.noise_parameters(log, parameters, bare_nodes(0.25 * 994.6e-15), 9.85, 6.92, 300.15)
+    assert result["front_ktc"] == pytest.approx(91.29e-6 * math.sqrt(1.25), rel=1e-3)
+    assert result["stage_ktc"] == pytest.approx(143.9e-6, rel=1e-3)
+
+
 def test_noise_rejects_a_silent_resistor_and_a_missing_line():
     parameters = {"front_gain": 1.0, "stage_gain": 1.0, "half_gain": 1.0}
     for name in ("noise_silent.log", "noise_missing.log"):
         with pytest.raises(measure.MeasureError):
-            model.noise_parameters(open(case(name)).read(), parameters, [(11, 11)] * 4, 9.85, 6.92, 300.15)
+            model.noise_parameters(open(case(name)).read(), parameters, bare_nodes(), 9.85, 6.92, 300.15)
+    missing_stage = {key: value for key, value in bare_nodes().items() if key[0] != "half"}
+    with pytest.raises(measure.MeasureError):
+        model.noise_parameters(open(case("noise.log")).read(), parameters, missing_stage, 9.85, 6.92, 300.15)
 
 
-def test_sampling_units_are_read_from_the_netlist():
-    assert sorted(model.sampling_units(case("front_core.spice"))) == [(11.0, 11.0)] * 3 + [(12.0, 10.0)]
-    for name in ("front_core_three_units.spice", "absent.spice"):
-        with pytest.raises(measure.MeasureError):
-            model.sampling_units(case(name))
+def front_nodes(text=None):
+    text = open(case("summing_node.spice")).read() if text is None else text
+    return {("front", side): model.node_elements(text, "front_core", f"s{side}", "xfront.xcore")
+            for side in ("p", "n")}
+
+
+def test_summing_node_elements_through_the_levels():
+    found = front_nodes()[("front", "p")]
+    assert sorted((w, l) for w, l, _ in found["units"]) == [(11.0, 11.0)] * 3 + [(12.0, 10.0)]
+    assert sorted((other, round(value * 1e15, 9)) for other, value in found["capacitors"]) == [
+        ("b1n", 2.0), ("bfp", 10.0), ("vss", 3.0), ("vss", 50.0)]
+    assert found["terminals"] == [("@m.xfront.xcore.x9.msky130_fd_pr__nfet_01v8_lvt", "drain"),
+                                  ("@m.xfront.xcore.xota.xma.msky130_fd_pr__nfet_01v8", "gate")]
+    negative = front_nodes()[("front", "n")]
+    assert negative["terminals"][0] == ("@m.xfront.xcore.x10.msky130_fd_pr__nfet_01v8_lvt", "source")
+
+
+def test_summing_node_capacitances_from_the_netlist_and_the_run():
+    capacitances = model.node_capacitances(open(case("summing_node.log")).read(), front_nodes(), {"front": 4})
+    units, fringe, parasitic = capacitances[("front", "p")]
+    assert len(units) == 4
+    # the fringe to BFP carries signal; the other plate, the wiring, the switch and the gate do not
+    assert fringe == pytest.approx(10e-15, rel=1e-9)
+    assert parasitic == pytest.approx((2 + 50 + 3 + 5 + 20) * 1e-15, rel=1e-9)
+    assert capacitances[("front", "n")][2] == pytest.approx((50 + 3 + 6 + 20) * 1e-15, rel=1e-9)
+
+
+def test_summing_node_rejects_a_missing_unit_input_or_measure():
+    text = open(case("summing_node.spice")).read()
+    log = open(case("summing_node.log")).read()
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(log, front_nodes(text.replace("X2 sp B1P", "X2 sq B1P")), {"front": 4})
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(log, front_nodes(text.replace("XOTA sp sn", "XOTA spx sn")), {"front": 4})
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(log.replace("front_n_1", "front_n_9"), front_nodes(), {"front": 4})
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(log.replace("2.000000e-14", "nan"), front_nodes(), {"front": 4})
+    with pytest.raises(measure.MeasureError):
+        model.node_elements(text, "front_mdac", "sp", "xfront")
+    with pytest.raises(measure.MeasureError):
+        model.netlist_text(case("absent.spice"))
+
+
+def test_device_probes_read_each_terminal_before_its_sample():
+    text = model.device_probes(front_nodes())
+    assert ".save @m.xfront.xcore.xota.xma.msky130_fd_pr__nfet_01v8[cgg]" in text
+    assert "front_p_0 find @m.xfront.xcore.x9.msky130_fd_pr__nfet_01v8_lvt[capbd]" in text
+    assert "front_n_0 find @m.xfront.xcore.x10.msky130_fd_pr__nfet_01v8_lvt[capbs]" in text
+    assert f"at={model.sampling_edge(0) - 2e-9:.6g}" in text
 
 
 def test_unit_sides_of_the_top_level():
@@ -258,7 +325,7 @@ def test_range_check_rejects_unphysical_values():
 
 def test_digit_lines_in_the_amplify_phase():
     # 0.3325 V lies above the comparators at -0.5, -0.3, -0.1, 0.1 and 0.3 V, below 0.5 V
-    index = len(model.RAMPS) + model.sequence().index(0.3325)
+    index = model.sample_indices("level")[model.sequence().index(0.3325)]
     middle = model.sampling_edge(index) + 20e-9
     for comparator, above in enumerate([True, True, True, True, True, False]):
         for kind, expected in (("p", above), ("n", not above), ("pb", not above), ("nb", above)):
@@ -267,6 +334,23 @@ def test_digit_lines_in_the_amplify_phase():
     for comparator in range(6):
         assert level_at(model.digit_points(comparator, "p"), sampling) == "0"
         assert level_at(model.digit_points(comparator, "pb"), sampling) == "{vdd}"
+
+    # the ramps take digit 0
+    ramp = model.sampling_edge(model.sample_indices("ramp")[-1]) + 20e-9
+    for comparator, above in enumerate([True, True, True, False, False, False]):
+        assert level_at(model.digit_points(comparator, "p"), ramp) == ("{vdd}" if above else "0")
+
+
+def test_ramps_pass_through_zero_at_their_edges():
+    points = model.input_points(1, model.residue_samples())
+    times, values = np.array([t for t, _ in points]), np.array([v for _, v in points]) - model.COMMON_MODE
+    for index, direction in zip(model.sample_indices("ramp"), model.RAMPS):
+        edge = model.sampling_edge(index)
+        assert np.interp(edge, times, values) == pytest.approx(0.0, abs=1e-9)
+        slope = (np.interp(edge + 1e-9, times, values) - np.interp(edge - 1e-9, times, values)) / 2e-9
+        assert slope == pytest.approx(direction * model.RAMP_SLOPE / 2, rel=1e-6)
+    last_level = model.sampling_edge(model.sample_indices("level")[-1])
+    assert np.interp(last_level, times, values) == pytest.approx(model.sequence()[-1] / 2, abs=1e-12)
 
 
 def level_at(points, instant):
