@@ -99,9 +99,8 @@ XMD6 ib6 ib6 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * KLU breaks .noise, and the operating point converges at every corner with the Sparse
-* solver and a start at the held output levels. At ss_cold it fails both kinds of gmin
-* stepping before source stepping finds it, so gmin stepping is skipped.
-.option sparse gminsteps=0
+* solver and a start at the held output levels.
+.option sparse
 .nodeset v(o1p)=0.9 v(o1n)=0.9
 
 .control

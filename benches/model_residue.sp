@@ -52,9 +52,7 @@ XMD3 ib3 ib3 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMD6 ib6 ib6 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* At ss_cold the operating point fails both kinds of gmin stepping before source stepping
-* finds it, so gmin stepping is skipped, which halves its time.
-.option klu reltol=1e-3 gminsteps=0
+.option klu reltol=1e-3
 .tran 0.1n {stop_time} 0 2n
 
 .control

@@ -148,7 +148,7 @@ def digit_points(comparator, kind):
     active = "0" if kind in ("pb", "nb") else "{vdd}"
     threshold = FRONT_THRESHOLDS[comparator]
     points = [(0.0, idle)]
-    levels = [value if kind == "level" else 0.0 for kind, value in residue_samples()]
+    levels = [value if each == "level" else 0.0 for each, value in residue_samples()]
     for index, level in enumerate([0.0] * WARMUP + levels, -WARMUP):
         above = level > threshold
         if above == (kind in ("p", "pb")):
