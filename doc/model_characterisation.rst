@@ -16,30 +16,31 @@ Decks
 Every transient starts at an operating point with both phases high and the latch clocks
 low, which closes every signal switch, so that the summing nodes and the CMFB capacitors
 start from defined levels and the bias cell from its running branch. The phases then run
-as the clock generator makes them at 10 MHz, with 200 ps edges through 50 ohm, and the
-first two samples are discarded. The input comes from 25 ohm a side, and the supplies and
-references through 1 ohm.
+as the clock generator makes them at 10 MHz, with 200 ps edges through 50 ohm. The first
+sampling phase is as long as the others, and the first two samples are discarded. The
+input comes from 25 ohm a side, and the supplies and references through 1 ohm.
 
 ======================  ==========================================================  ==========================================
 Deck                    Circuit                                                     Parameters
 ======================  ==========================================================  ==========================================
 ``model_residue``       stage-1 MDAC with its bootstrapped switches, digits from    ``front_*``, ``stage_*``, ``half_*``,
-                        the bench, driving a stage cell at full bias with 200 fF    ``mdac_tau``
-                        units, then one at half bias with 100 fF units, loaded by
+                        the bench, driving a stage cell at full bias with 200 fF    ``mdac_tau``, the summing nodes'
+                        units, then one at half bias with 100 fF units, loaded by   capacitances
                         a third
 ``model_flash``         stage-1 flash, loaded by the DAC switches and units of the  ``flash_trip_1`` to ``flash_trip_6``,
                         MDAC                                                        ``flash_tau``
 ``model_comparators``   a stage cell's comparators with their DAC and units, and    ``stage_trip_low``, ``stage_trip_high``,
                         the last flash                                              ``last_trip_1`` to ``last_trip_3``
 ``model_front_noise``   stage 1 amplifying, loaded by stage 2 sampling              ``front_noise``
-``model_stage_noise``   ``ota_stage`` in the amplify networks of both unit sizes,   ``stage_noise``, ``half_noise``, the kT/C
-                        the kit's MIM constants, a poly resistor on 1 pF            and capacitor mismatch figures
+``model_stage_noise``   ``ota_stage`` in the amplify networks of both unit sizes,   ``stage_noise``, ``half_noise``, the MIM
+                        the kit's MIM constants, a poly resistor on 1 pF            constants for kT/C and capacitor mismatch
 ======================  ==========================================================  ==========================================
 
 The script writes the input levels, the stage-1 digit lines, the flash input's ramps, the
-clock period and the unit sides of the stage cells into the run folder before the decks
-run. It reads the unit sides of stages 2 and 4 from ``spice/sicapo.spice``, and the stage-1
-sampling units from the netlist that the run simulates.
+clock period, the unit sides of the stage cells and the device probes of the summing nodes
+into the run folder before the decks run. It reads the unit sides of stages 2 and 4 from
+``spice/sicapo.spice``, and the stage-1 sampling units from the netlist that the run
+simulates.
 
 Residue transfers
 -----------------
@@ -75,11 +76,14 @@ Trip points
 -----------
 
 Each comparator's trip point is found by bisection, one probe a sample, over 160 mV about its
-nominal threshold, until the bracket is 5 mV wide, and the trip point is the bracket's
-middle. The brackets lie half a step off the nominal thresholds, so that a trip point there
-ends mid-bracket. A bracket that closes on an end of its range fails the run. The six flash
-comparators take turns on the flash input, and the stage comparators and the last flash
-take turns on inputs of their own. The last flash runs in the phases of a stage that samples
+nominal threshold, from 75 mV below it to 85 mV above it, and the trip point is the final
+bracket's middle. The brackets of the stage-1 flash and the last flash end 10 mV wide after
+four probes each, and those of the stage comparators 2.5 mV wide after six. A trip point
+5 mV off moves a stage-1 digit within the 100 mV of redundancy, and a code of the last flash
+by 1/80 LSB at the input. The brackets lie half a step off the nominal thresholds, so that
+a trip point there ends mid-bracket. A bracket that closes on an end of its range fails the
+run. The six flash comparators take turns on the flash input, and the stage comparators and
+the last flash take turns on inputs of their own. The last flash runs in the phases of a stage that samples
 in phase 1, not in those of stage 8, so that it decides with the stage comparators and the
 run takes fewer time steps.
 
@@ -94,13 +98,52 @@ switches. A stage cell's DAC follows its comparators, which hold no decision at 
 operating point, so each stage network is built from ``ota_stage`` and the kit's capacitors,
 as the stage-loop bench builds it, and its figure holds the op-amp's noise only.
 
-The kT/C figures are 2kT/C, referred to the stage's input, with C the sampling capacitance
-of one side at the corner's temperature: the four stage-1 units and the two units of a
-stage cell. Each unit is the kit's area capacitance times its sides, each widened by the
-kit's side bias of that corner. The parasitic capacitance of the summing node is not
-included. The capacitor mismatch of a stage's gain is root 2 times the kit's MIM mismatch
+When the top-plate switch of a side opens, it leaves a charge noise of kT C_t on the summing
+node, where C_t is the node's whole capacitance, and the stage refers that charge to its
+input through the signal capacitance C_s. Each kT/C figure is therefore the root of
+kT C_t / C_s^2 summed over the two sides, at the corner's temperature, differential and
+referred to the stage's input.
+
+C_s holds the sampling units of a side, four in stage 1 and two in a stage cell, and any
+capacitor in the netlist from the summing node to a unit's own bottom plate, such as the
+fringe that the extraction puts beside each MIM unit. Each unit is the kit's area
+capacitance times its sides, each widened by the kit's side bias of that corner. C_t adds
+every other capacitor on the node and the capacitance of each transistor terminal on it:
+the gate capacitance (cgg) of the op-amp's input pair and the junction capacitance (capbd
+or capbs) of the top-plate switch. The script finds these by following the summing nodes sp
+and sn down through the levels of the netlist that the run simulates, which for the
+extracted core is ``$SIGNOFF_NETLIST`` with its extracted capacitors, and for a stage cell
+``spice/stage_cell.spice`` with ``ota_stage``. ``model_residue`` saves each transistor's
+capacitance and reads it 2 ns before the stage's first ramp sample, at its operating point
+in the sampling phase.
+
+The run of commit 21181f3 at tt found these capacitances on each side, the same on both
+sides to within 2 fF. The noise of stage 1 is 7% above the 91.3 uV that its units alone
+would give, and that of the half-bias cell 15% above.
+
+===============  =======  ======  ================  ===========  =======  ========
+Stage            Units    Fringe  Other capacitors  Transistors  C_t      kT/C
+===============  =======  ======  ================  ===========  =======  ========
+1, extracted     995 fF   47 fF   107 fF            109 fF       1257 fF  98.0 uV
+cell, 200 fF     400 fF   0       33 fF             32 fF        465 fF   155.2 uV
+cell, 100 fF     200 fF   0       33 fF             31 fF        264 fF   233.9 uV
+===============  =======  ======  ================  ===========  =======  ========
+
+The capacitor mismatch of a stage's gain is root 2 times the kit's MIM mismatch
 coefficient over the widened side of a unit. A poly resistor of the kind that the bias cell
 and ``ota_front`` use must show kT/C on 1 pF within 10%, or the run fails.
+
+Stages 2 to 7
+-------------
+
+Stages 2 to 7 share one characterisation, because each is a copy of the one stage cell.
+Stages 2 and 3 take the residue transfer with its offsets, the op-amp noise and kT/C of the
+full-bias cell with 200 fF units (``stage_*``), and stages 4 to 7 those of the half-bias
+cell with 100 fF units (``half_*``). All six take the trip points of one stage cell's
+comparators. Only the capacitor ratio is drawn for each stage on its own, in the model, from
+``stage_cap_sigma`` or ``half_cap_sigma`` with the sample's seed. Stages 4 to 7 of the
+model therefore carry the same offsets and trip points, and under mismatch they all hold the
+draw of the one simulated cell.
 
 Parameters
 ----------
@@ -132,4 +175,5 @@ not simulated here. The full-bias cell is loaded as stage 3 is, so stage 2, whic
 full-size stage 3, is not measured. Under mismatch the fitted stage gains already hold the
 draw of the two measured cells, and the model draws ``stage_cap_sigma`` and
 ``half_cap_sigma`` for every stage on top of it. The noise of the stage cells is that of
-``ota_stage`` alone, and kT/C leaves out the summing nodes' parasitic capacitance.
+``ota_stage`` alone. The switch capacitance in kT/C is its junctions', and its channel
+charge is left out.
