@@ -16,11 +16,107 @@ networks run in a deck of their own, which leaves one operating point of the lar
 the residue bench runs. A transient tolerance trtol of 20 in place of 7 took 23% off the
 chain but tripled the misfit of the stage-cell fits, from 67 to 156 uV, and is not used.
 
-A whole characterisation now takes 300 CPU seconds at ss_cold, 313 at ff_hot and 243 to 374
-at tt, and more when every core is busy. The chain takes 140 to 190 s of it: stage 1 with
-its eight bootstrapped switches and three stage cells cost about 9 s a period, and the
-fourteen levels, two ramps, two warm-up samples and the 1.5 periods that the last level
-needs to reach the third cell make 19.5 periods. The flash's 30 probes cost about 2 s each.
-Fewer levels would leave a stage-1 digit with a single residue and no check on its offset,
-and a coarser or narrower flash search would miss the 5 mV resolution or reject samples
-whose comparators lie more than 40 mV off.
+Commit c960d37 still took 200 CPU seconds at ss_cold, 154 at tt and 151 at ff_hot, with
+other designers' runs on the machine, against an aim of 180. The chain of stage 1 and three
+stage cells cost 107 s at ss_cold, about 5.5 s a period, the stage-1 flash 60 s for 37
+periods, the stage comparators and the last flash 19 s, and the front noise 12 s.
+
+Options measured
+----------------
+
+Each option below was measured alone at ss_cold, as one deck of c960d37 run again with
+that change, or for the warm-up and the order of the samples as the residue deck of
+37cb983 with that change. The model's SNDR and SFDR are those of the nominal ss_cold
+parameters of c960d37, 60.05 dB and 78.3 dB, with only the parameters of that deck
+replaced.
+
+====================================  ===========  ===================================================  ==============  ====
+Option                                CPU          Effect on the parameters                             SNDR, SFDR      Used
+====================================  ===========  ===================================================  ==============  ====
+device bypass in the residue deck     107 to 73 s  misfits 65 to 148 uV (stage 1) and 251 to 467 uV     59.90, 74.6 dB  no
+                                                   (stage cell), ``mdac_tau`` 443 to 277 ps, offsets
+                                                   moved up to 0.45 mV
+device bypass in the flash deck       60 to 47 s   ``flash_tau`` 523 to 510 ps, single comparators'     60.04, 78.0 dB  no
+                                                   lags up to 29 ps shorter, ``flash_trip_6`` one
+                                                   5 mV step higher
+maximum step 10 ns in place of 2 ns   107 to 95 s  4028 time points in place of 4527, ``stage_gain``    60.06, 76.8 dB  no
+in the residue deck                                up 0.14%, stage offsets moved up to 0.34 mV,
+                                                   ``mdac_tau`` 443 to 461 ps
+Gear integration in the residue deck  107 to       5757 time points                                     not fitted      no
+                                      126 s
+no gmin stepping in the residue and   16 to 7 s    none at ss_cold, whose operating point comes from    60.05, 78.3 dB  no
+front noise decks, where both kinds   and 12 to    source stepping anyway; at ff_hot source stepping    at ss_cold
+fail at ss_cold                       4 s          finds another point, with a stage-1 gain of 0.37
+                                                   and a front noise of 115 uV in place of 564 uV
+spice3 gmin stepping (gminsteps=50)   16 to 7 s    it fails at ss_cold and at ff_hot, where source      not fitted      no
+in the residue deck                                stepping then finds the other point
+500 direct iterations (itl1=500) in   16 to 18 s   none; the direct solution still fails at ss_cold     not fitted      no
+the residue deck
+dynamic gmin stepping by a factor of  16 to 5 s    the same operating point at ss_cold, tt and          not fitted      no
+3 in place of 10 in the residue       and 10 to    ff_hot, from dynamic gmin stepping, which then
+deck, and of 2 in the front noise     4 s          succeeds at ss_cold; with 2 in the residue deck
+deck                                               or 3 or 5 in the noise deck it still fails there
+first sampling phase 49 ns long, as   25 of 4530   ``mdac_tau`` 443 to 436 ps, ``stage_gain`` and       60.07, 79.9 dB  yes
+the others, in place of 99 ns         time points  ``half_gain`` within 0.01%, offsets within 20 uV
+one warm-up sample in place of two    a period a   ``mdac_tau`` 408 ps against 436 ps with two and      60.09, 79.4 dB  no
+                                      deck         449 ps with three, ``stage_gain`` and
+                                                   ``half_gain`` up 0.04% and 0.02%
+ramps after the levels, which end     85 to 79 s   ``mdac_tau`` 469 ps, settled, but the levels         60.05, 77.4 dB  no
+the run on a stage-1 residue                       follow only the warm-up: ``stage_gain`` up 0.09%,
+                                                   the half-bias cell's misfit 207 to 295 uV
+four probes for each stage-1 flash    37 to 31     trip points within their brackets, which are         60.04, 78.1 dB  yes
+comparator and 10 mV brackets, and    and 16 to    10 mV wide, or 2.5 mV for the stage comparators
+the last flash's, 12 probes in the    13 periods
+comparator deck in place of 15
+====================================  ===========  ===================================================  ==============  ====
+
+The gentler gmin steps are not used, because whether they converge depends on the factor,
+the deck and the corner in a way that no run checks, and an operating point that a
+fallback finds elsewhere, as source stepping does at ff_hot, passes every range check of
+the front noise. A check of the bias cell's current at the noise deck's operating point
+would make them safe to use.
+
+The sampling lags are the most sensitive figures. ``mdac_tau`` still moves by 13 ps from the
+second to the third warm-up sample, because the op-amps' output common modes settle over
+several periods after the operating point, so the 436 ps that two warm-up samples give lies
+about 5% short of a settled value near 460 ps, as the 443 ps of c960d37 did.
+
+Finding the six flash trip points in one pass, each comparator with its own copy of the
+input switches, plate shorts and threshold plates, was estimated and not simulated. A copy
+costs its pair of bootstrapped switches and the reset switches of the five other slices, so
+six copies for the 11 samples of one pass cost about as much as the 37 samples of one flash.
+A copy without the other five comparators would also lack their kick on the shared plates,
+which the plate short is sized to hold while the comparator at its threshold decides.
+
+Result
+------
+
+The time points of a deck do not depend on the load of the machine. The chain keeps its
+4500 to 4630, because its time goes into the clock and digit edges of each period, which
+every option that kept its parameters left in place. The flash deck went from 10100 to
+10270 time points to 8350 to 8450, and the comparator deck from 4110 to 4240 to 3350 to
+3430.
+
+========  =======  ============  ==========  ===========  ===========  =======  ==============
+Corner    Commit   Residue deck  Flash deck  Comparators  Noise decks  Whole    SNDR, SFDR
+========  =======  ============  ==========  ===========  ===========  =======  ==============
+ss_cold   c960d37  107.4 s       60.0 s      19.0 s       13.5 s       199.9 s  60.05, 78.3 dB
+ss_cold   21181f3  91.6 s        47.4 s      15.0 s       12.5 s       166.5 s  60.03, 79.4 dB
+ss_cold   21181f3  95.5 s        47.5 s      14.1 s       12.9 s       170.0 s  59.33, 72.1 dB
+sample 1
+ss_cold   21181f3  86.0 s        36.0 s      10.7 s       15.0 s       147.7 s  59.80, 76.4 dB
+sample 2
+ss_cold   21181f3  78.0 s        45.9 s      13.8 s       15.7 s       153.4 s  59.78, 75.1 dB
+sample 3
+tt        c960d37  79.6 s        53.6 s      15.4 s       4.9 s        153.5 s  60.00, 74.2 dB
+tt        21181f3  85.7 s        45.8 s      14.4 s       5.5 s        151.4 s  60.01, 74.8 dB
+ff_hot    c960d37  78.5 s        52.6 s      14.6 s       4.9 s        150.6 s  59.63, 73.2 dB
+ff_hot    21181f3  83.4 s        45.0 s      13.2 s       4.8 s        146.4 s  59.62, 73.5 dB
+========  =======  ============  ==========  ===========  ===========  =======  ==============
+
+The times are CPU seconds of one characterisation in a ``signoff sim`` run with -j 1,
+while other designers' runs kept five to six of the eight cores busy, which moved the time
+of one deck by up to a quarter between runs of about the same time points. The chain's
+times at tt and ff_hot rose with the load alone. Every corner and sample now lies within
+180 CPU seconds, with 6% to spare at ss_cold, where the operating points of the residue
+and front noise decks still take 16 s and 11 s through failed gmin stepping.
