@@ -83,9 +83,9 @@ four probes each, and those of the stage comparators 2.5 mV wide after six. A tr
 by 1/80 LSB at the input. The brackets lie half a step off the nominal thresholds, so that
 a trip point there ends mid-bracket. A bracket that closes on an end of its range fails the
 run. The six flash comparators take turns on the flash input, and the stage comparators and
-the last flash take turns on inputs of their own. The last flash runs in the phases of a stage that samples
-in phase 1, not in those of stage 8, so that it decides with the stage comparators and the
-run takes fewer time steps.
+the last flash take turns on inputs of their own. The last flash runs in the phases of a
+stage that samples in phase 1, not in those of stage 8, so that it decides with the stage
+comparators and the run takes fewer time steps.
 
 Noise
 -----
