@@ -16,9 +16,9 @@ Decks
 Every transient starts at an operating point with both phases high and the latch clocks
 low, which closes every signal switch, so that the summing nodes and the CMFB capacitors
 start from defined levels and the bias cell from its running branch. The phases then run
-as the clock generator makes them at 10 MHz, with 200 ps edges through 50 ohm. The first
-sampling phase is as long as the others, and the first two samples are discarded. The
-input comes from 25 ohm a side, and the supplies and references through 1 ohm.
+as the clock generator makes them at 10 MHz, with 200 ps edges through 50 ohm, and the
+first two samples are discarded. The input comes from 25 ohm a side, and the supplies and
+references through 1 ohm.
 
 ======================  ==========================================================  ==========================================
 Deck                    Circuit                                                     Parameters

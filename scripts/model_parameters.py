@@ -104,7 +104,7 @@ def sequence():
 
 def sampling_edge(index):
     # sample 0 is the first ramp, and the warm-up samples come before it
-    return (WARMUP + index + 0.5) * PERIOD
+    return (WARMUP + index + 1) * PERIOD
 
 
 def residue_samples():

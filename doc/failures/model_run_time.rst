@@ -56,8 +56,9 @@ dynamic gmin stepping by a factor of  16 to 5 s    the same operating point at s
 3 in place of 10 in the residue       and 10 to    ff_hot, from dynamic gmin stepping, which then
 deck, and of 2 in the front noise     4 s          succeeds at ss_cold; with 2 in the residue deck
 deck                                               or 3 or 5 in the noise deck it still fails there
-first sampling phase 49 ns long, as   25 of 4530   ``mdac_tau`` 443 to 436 ps, ``stage_gain`` and       60.07, 79.9 dB  yes
-the others, in place of 99 ns         time points  ``half_gain`` within 0.01%, offsets within 20 uV
+first sampling phase 49 ns long, as   25 of 4530   ``mdac_tau`` 443 to 436 ps, and 199 to 189 ps at     60.07, 79.9 dB  no
+the others, in place of 99 ns         time points  tt, ``stage_gain`` and ``half_gain`` within 0.01%,
+                                                   offsets within 20 uV
 one warm-up sample in place of two    a period a   ``mdac_tau`` 408 ps against 436 ps with two and      60.09, 79.4 dB  no
                                       deck         449 ps with three, ``stage_gain`` and
                                                    ``half_gain`` up 0.04% and 0.02%
