@@ -117,7 +117,7 @@ extracted core is ``$SIGNOFF_NETLIST`` with its extracted capacitors, and for a 
 capacitance and reads it 2 ns before the stage's first ramp sample, at its operating point
 in the sampling phase.
 
-The run of commit 21181f3 at tt found these capacitances on each side, the same on both
+The run of commit 86d091e at tt found these capacitances on each side, the same on both
 sides to within 2 fF. The noise of stage 1 is 7% above the 91.3 uV that its units alone
 would give, and that of the half-bias cell 15% above.
 

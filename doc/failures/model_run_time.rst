@@ -77,10 +77,11 @@ fallback finds elsewhere, as source stepping does at ff_hot, passes every range 
 the front noise. A check of the bias cell's current at the noise deck's operating point
 would make them safe to use.
 
-The sampling lags are the most sensitive figures. ``mdac_tau`` still moves by 13 ps from the
-second to the third warm-up sample, because the op-amps' output common modes settle over
-several periods after the operating point, so the 436 ps that two warm-up samples give lies
-about 5% short of a settled value near 460 ps, as the 443 ps of c960d37 did.
+The sampling lags are the most sensitive figures. With the short first phase ``mdac_tau``
+still moved by 13 ps from the second to the third warm-up sample, because the op-amps'
+output common modes settle over several periods after the operating point, and the 443 ps
+that the long first phase and two warm-up samples give lies about 4% short of a settled
+value near 460 ps.
 
 Finding the six flash trip points in one pass, each comparator with its own copy of the
 input switches, plate shorts and threshold plates, was estimated and not simulated. A copy
@@ -93,31 +94,33 @@ Result
 ------
 
 The time points of a deck do not depend on the load of the machine. The chain keeps its
-4500 to 4630, because its time goes into the clock and digit edges of each period, which
+4530 to 4660, because its time goes into the clock and digit edges of each period, which
 every option that kept its parameters left in place. The flash deck went from 10100 to
-10270 time points to 8350 to 8450, and the comparator deck from 4110 to 4240 to 3350 to
-3430.
+10270 time points to 8360 to 8630, and the comparator deck from 4110 to 4240 to 3390 to
+3510.
 
 ========  =======  ============  ==========  ===========  ===========  =======  ==============
 Corner    Commit   Residue deck  Flash deck  Comparators  Noise decks  Whole    SNDR, SFDR
 ========  =======  ============  ==========  ===========  ===========  =======  ==============
 ss_cold   c960d37  107.4 s       60.0 s      19.0 s       13.5 s       199.9 s  60.05, 78.3 dB
-ss_cold   21181f3  91.6 s        47.4 s      15.0 s       12.5 s       166.5 s  60.03, 79.4 dB
-ss_cold   21181f3  95.5 s        47.5 s      14.1 s       12.9 s       170.0 s  59.33, 72.1 dB
+ss_cold   86d091e  65.5 s        30.2 s      8.5 s        7.3 s        111.5 s  59.99, 77.9 dB
+ss_cold   86d091e  87.2 s        37.3 s      8.7 s        8.5 s        141.7 s  59.29, 72.0 dB
 sample 1
-ss_cold   21181f3  86.0 s        36.0 s      10.7 s       15.0 s       147.7 s  59.80, 76.4 dB
+ss_cold   86d091e  49.6 s        29.2 s      8.2 s        9.3 s        96.3 s   59.85, 77.3 dB
 sample 2
-ss_cold   21181f3  78.0 s        45.9 s      13.8 s       15.7 s       153.4 s  59.78, 75.1 dB
+ss_cold   86d091e  48.1 s        28.7 s      8.0 s        10.0 s       94.8 s   59.76, 75.0 dB
 sample 3
 tt        c960d37  79.6 s        53.6 s      15.4 s       4.9 s        153.5 s  60.00, 74.2 dB
-tt        21181f3  85.7 s        45.8 s      14.4 s       5.5 s        151.4 s  60.01, 74.8 dB
+tt        86d091e  77.6 s        40.6 s      11.0 s       4.2 s        133.4 s  59.98, 74.4 dB
 ff_hot    c960d37  78.5 s        52.6 s      14.6 s       4.9 s        150.6 s  59.63, 73.2 dB
-ff_hot    21181f3  83.4 s        45.0 s      13.2 s       4.8 s        146.4 s  59.62, 73.5 dB
+ff_hot    86d091e  75.7 s        40.8 s      10.8 s       3.9 s        131.2 s  59.61, 73.3 dB
 ========  =======  ============  ==========  ===========  ===========  =======  ==============
 
 The times are CPU seconds of one characterisation in a ``signoff sim`` run with -j 1,
-while other designers' runs kept five to six of the eight cores busy, which moved the time
-of one deck by up to a quarter between runs of about the same time points. The chain's
-times at tt and ff_hot rose with the load alone. Every corner and sample now lies within
-180 CPU seconds, with 6% to spare at ss_cold, where the operating points of the residue
-and front noise decks still take 16 s and 11 s through failed gmin stepping.
+while other designers' runs kept five to six of the eight logical cores busy. The load
+moves the time of a deck by as much as its changes do: the chain took 48 s to 87 s for the
+same 4530 time points in the four runs at ss_cold, and 107 s in the run of c960d37. The
+time points are therefore the measure of each change, and the CPU seconds show that every
+corner and sample now lies within 180 s with the machine as busy as it was, the slowest at
+142 s. The operating points of the residue and front noise decks at ss_cold still go
+through failed gmin stepping.
