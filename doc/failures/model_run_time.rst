@@ -74,8 +74,8 @@ comparator deck in place of 15
 The gentler gmin steps are not used, because whether they converge depends on the factor,
 the deck and the corner in a way that no run checks, and an operating point that a
 fallback finds elsewhere, as source stepping does at ff_hot, passes every range check of
-the front noise. A check of the bias cell's current at the noise deck's operating point
-would make them safe to use.
+the front noise. They need first a check at the noise deck's operating point that tells
+such a point from the working one.
 
 The sampling lags are the most sensitive figures. With the short first phase ``mdac_tau``
 still moved by 13 ps from the second to the third warm-up sample, because the op-amps'
