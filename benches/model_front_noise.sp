@@ -112,5 +112,10 @@ set num_threads=1
 noise v(o1p,o1n) vrefp dec 10 1k 10g
 let total = onoise_total
 echo "front_output_noise $&total"
+
+* The bias cell's output device to the front op-amp carries no current at the cell's second
+* operating point, which source stepping finds at ff_hot, and the noise is then a fifth.
+let bias = @m.xbias.xmocf.msky130_fd_pr__pfet_01v8[id]
+echo "front_bias_current $&bias"
 .endc
 .end

@@ -59,6 +59,7 @@ OFFSET_LIMIT = {"front": 0.2, "stage": 0.1, "half": 0.1}
 MISFIT_LIMIT = 2e-3
 TAU_RANGE = (0.0, 5e-9)
 NOISE_RANGE = (1e-7, 1e-2)
+BIAS_RANGE = (5e-6, 60e-6)
 SIGMA_RANGE = (0.0, 0.01)
 POLY_PROBE_CAP = 1e-12
 
@@ -574,6 +575,11 @@ def noise_parameters(log, parameters, capacitances, stage_side, half_side, kelvi
     mismatch = printed_number(log, "mim_mismatch")
     if not 1e-15 < area_cap < 5e-15 or not 0 <= side_bias < 1 or not 0 < mismatch < 0.1:
         raise measure.MeasureError("the kit's MIM constants lie outside their physical range")
+
+    # An operating point with the bias cell off would leave the front op-amp nearly silent.
+    bias = printed_number(log, "front_bias_current")
+    if not BIAS_RANGE[0] < abs(bias) < BIAS_RANGE[1]:
+        raise measure.MeasureError(f"the front noise runs at a bias current of {bias:.3g} A")
 
     # A resistor that the simulator left silent would hide its share of the noise.
     poly = printed_number(log, "poly_output_noise")

@@ -247,11 +247,15 @@ def test_parasitic_capacitance_raises_the_sampled_noise():
     assert result["stage_ktc"] == pytest.approx(143.9e-6, rel=1e-3)
 
 
-def test_noise_rejects_a_silent_resistor_and_a_missing_line():
+def test_noise_rejects_a_silent_resistor_an_idle_bias_and_a_missing_line():
     parameters = {"front_gain": 1.0, "stage_gain": 1.0, "half_gain": 1.0}
     for name in ("noise_silent.log", "noise_missing.log"):
         with pytest.raises(measure.MeasureError):
             model.noise_parameters(open(case(name)).read(), parameters, bare_nodes(), 9.85, 6.92, 300.15)
+    log = open(case("noise.log")).read()
+    for current in ("-3.9e-14", "nan", "-2e-4"):
+        with pytest.raises(measure.MeasureError):
+            model.noise_parameters(log.replace("-1.9e-05", current), parameters, bare_nodes(), 9.85, 6.92, 300.15)
     missing_stage = {key: value for key, value in bare_nodes().items() if key[0] != "half"}
     with pytest.raises(measure.MeasureError):
         model.noise_parameters(open(case("noise.log")).read(), parameters, missing_stage, 9.85, 6.92, 300.15)
