@@ -131,7 +131,10 @@ cell, 100 fF     200 fF   0       33 fF             31 fF        264 fF   233.9 
 
 The capacitor mismatch of a stage's gain is root 2 times the kit's MIM mismatch
 coefficient over the widened side of a unit. A poly resistor of the kind that the bias cell
-and ``ota_front`` use must show kT/C on 1 pF within 10%, or the run fails.
+and ``ota_front`` use must show kT/C on 1 pF within 10%, or the run fails. The bias cell's
+output device to the front op-amp must carry 5 to 60 uA at the front noise deck's operating
+point, or the run fails, because at the cell's second, zero-current operating point the
+front noise reads a fifth of its value.
 
 Stages 2 to 7
 -------------

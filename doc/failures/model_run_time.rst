@@ -72,10 +72,11 @@ comparator deck in place of 15
 ====================================  ===========  ===================================================  ==============  ====
 
 The gentler gmin steps are not used, because whether they converge depends on the factor,
-the deck and the corner in a way that no run checks, and an operating point that a
-fallback finds elsewhere, as source stepping does at ff_hot, passes every range check of
-the front noise. They need first a check at the noise deck's operating point that tells
-such a point from the working one.
+the deck and the corner in a way that no run checks. The other point that source stepping
+finds at ff_hot is the bias cell's zero-current state: its output device to the front
+op-amp carries 0.04 pA there in place of 27 uA. It passed every range check of the front
+noise, so the front noise deck now prints that current and the script rejects a run in
+which it lies outside 5 to 60 uA.
 
 The sampling lags are the most sensitive figures. With the short first phase ``mdac_tau``
 still moved by 13 ps from the second to the third warm-up sample, because the op-amps'
