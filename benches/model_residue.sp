@@ -23,8 +23,10 @@ RREFP vrefp_source vrefp 1
 VREFN vrefn_source 0 0.5
 RREFN vrefn_source vrefn 1
 
-* input levels and stage-1 digits, written into the run folder by the same script
+* input levels and stage-1 digits, and the transistors' capacitances on the summing nodes,
+* read for kT/C, written into the run folder by the same script
 .include model_residue_input.spice
+.include model_summing_nodes.spice
 RINP inp_source inp 25
 RINN inn_source inn 25
 
