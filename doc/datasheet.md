@@ -184,8 +184,9 @@ sample: each stage's residue transfer at real timing (the drawn front core extra
 comparator's trip point, the two sampling networks' time constants, and the noise. The
 noise is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in a transient: the op-amp noise of each amplify network is integrated from `.noise`
-and kT/C comes from the capacitor values at the corner's temperature, and both are added to
-the model as seeded Gaussian terms. The row model_agreement holds the model to the
+and kT/C comes from each summing node's whole capacitance at the corner's temperature, its
+sampling units, the extracted wiring, the input pair's gates and the switch junctions, and
+both are added to the model as seeded Gaussian terms. The row model_agreement holds the model to the
 transistors on the converter bench's own 16 samples, with the model's noise off.
 
 ## Integration notes
