@@ -80,10 +80,13 @@ array set mirror_name {
 }
 
 # capacitor array, rows from the bottom; P and N alternate as a checkerboard, each
-# N unit mirrors its P unit about the centre line, and a ring of dummies surrounds them
+# N part mirrors its P part about the centre line, the two parts of each capacitor
+# stand point-symmetrically about the array's centre, and a ring of dummies surrounds them
 set array_rows {
-    {XC1P XCFN XCFP XC1N}
-    {XC3N XC2P XC2N XC3P}
+    {XC1P_1 XC2N_1 XC2P_1 XC1N_1}
+    {XC3N_1 XCFP_1 XCFN_1 XC3P_1}
+    {XC3P_2 XCFN_2 XCFP_2 XC3N_2}
+    {XC1N_2 XC2P_2 XC2N_2 XC1P_2}
 }
 
 # wiring pitches in um; the wide track pitch keeps the coupling between neighbouring
@@ -275,7 +278,7 @@ foreach entry [concat $nrow $prow $cmfb_row] {
 }
 foreach name $cmfb_caps {incr unit_count($name)}
 foreach name [dict keys $devices] {
-    if {[string match XC?? $name]} continue
+    if {$name in [concat {*}$array_rows]} continue
     if {![info exists unit_count($name)]} {error "device $name is not placed"}
 }
 
@@ -989,11 +992,18 @@ foreach net [array names span] {
 
 # capacitor array above the p-row
 
-set unit_w [dict get $devices XCFP side_w]
-set unit_l [dict get $devices XCFP l]
-foreach name {XC1P XC2P XC3P XCFN XC1N XC2N XC3N} {
+set array_names [concat {*}$array_rows]
+set unit_w [dict get $devices [lindex $array_names 0] side_w]
+set unit_l [dict get $devices [lindex $array_names 0] l]
+foreach name $array_names {
     if {[dict get $devices $name side_w] != $unit_w || [dict get $devices $name l] != $unit_l} {
         error "$name differs from the array's unit"
+    }
+}
+foreach name [dict keys $devices] {
+    if {[dict get $devices $name model] eq "sky130_fd_pr__cap_mim_m3_1" && [lindex [dict get $devices $name nets] 0] in {SP SN}
+            && $name ni $array_names} {
+        error "$name is on a summing node but not in the array"
     }
 }
 set spine_y [expr {$prail + 2.0}]
@@ -1114,6 +1124,32 @@ vwire m4 $sp_bus $spine_y $sp_top 0.6
 vwire m4 $sn_bus $spine_y $sn_top 0.6
 hwire m4 $sp_bus $sp_drop $spine_y 0.6
 hwire m4 $sn_drop $sn_bus $spine_y 0.6
+
+# each capacitor's centroid from the array's centre, both taken over the plates' middles
+set centre_x 0.0
+set centre_y 0.0
+array set centroid {}
+for {set row 0} {$row < $array_height} {incr row} {
+    for {set column 0} {$column < $array_width} {incr column} {
+        lassign $plate($row,$column) x1 y1 x2 y2 top_x
+        set capacitor [regsub {_[0-9]+$} [array_unit $row $column] ""]
+        set y [expr {($y1 + $y2) / 2.0}]
+        lappend centroid($capacitor) [list $top_x $y]
+        set centre_x [expr {$centre_x + $top_x / ($array_height * $array_width)}]
+        set centre_y [expr {$centre_y + $y / ($array_height * $array_width)}]
+    }
+}
+foreach capacitor [lsort [array names centroid]] {
+    set dx 0.0
+    set dy 0.0
+    foreach part $centroid($capacitor) {
+        set dx [expr {$dx + ([lindex $part 0] - $centre_x) / [llength $centroid($capacitor)]}]
+        set dy [expr {$dy + ([lindex $part 1] - $centre_y) / [llength $centroid($capacitor)]}]
+    }
+    puts [format "front_core: %s centroid from the array centre x %+.3f um, y %+.3f um, %d parts" \
+        $capacitor [expr {abs($dx) < 5e-4 ? 0.0 : $dx}] [expr {abs($dy) < 5e-4 ? 0.0 : $dy}] \
+        [llength $centroid($capacitor)]]
+}
 
 # tracks below the array, each up from its drop
 foreach net $mini_nets {

@@ -1,9 +1,3 @@
-* stage-1 MDAC core with four 250 fF units a side and a flip-around gain of 4
-* The bottom plates are driven by the bootstrapped switches of front_mdac while phase 1
-* samples, and by the DAC while phase 2 amplifies. Comparator k of the flash sits at
-* threshold (2k - 7) x 0.1 V.
-* The core is drawn by layout/front_core.tcl, and its wiring comes from extraction.
-
 .subckt front_core BFP B1P B2P B3P BFN B1N B2N B3N OUTP OUTN VREFP VREFN VCM IBIAS
 + PH1 PH1B PH1E PH2 PH2B
 + C1P C1N C1PB C1NB C2P C2N C2PB C2NB C3P C3N C3PB C3NB
@@ -11,21 +5,30 @@
 + PRE PD VDD VSS
 
 * capacitor array, top plates on the summing nodes
-* 11 um square units of 250 fF, for kT/C of the stage and 0.04% matching
-XCFP SP BFP sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC1P SP B1P sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC2P SP B2P sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC3P SP B3P sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCFN SN BFN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC1N SN B1N sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC2N SN B2N sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC3N SN B3N sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+* Each 250 fF capacitor is two 11 um x 5.5 um parts placed point-symmetrically about the
+* array's centre, so that its centroid sits there. The kit draws MIM mismatch per instance,
+* so the parts are separate instances, and their total area keeps the 11 um square unit's
+* kT/C for the stage and 0.04% matching.
+XCFP_1 SP BFP sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XCFP_2 SP BFP sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC1P_1 SP B1P sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC1P_2 SP B1P sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC2P_1 SP B2P sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC2P_2 SP B2P sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC3P_1 SP B3P sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC3P_2 SP B3P sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XCFN_1 SN BFN sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XCFN_2 SN BFN sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC1N_1 SN B1N sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC1N_2 SN B1N sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC2N_1 SN B2N sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC2N_2 SN B2N sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC3N_1 SN B3N sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
+XC3N_2 SN B3N sky130_fd_pr__cap_mim_m3_1 W=11 L=5.5
 
 * top-plate switches, opened first by the early phase
-* The moving input drives 1 pF of sampling current through these switches, and their
-* resistance times that capacitance delays the sample. At ss_cold a switch with its source
-* at VCM has little overdrive even with a low threshold, so 60 um keeps the delay near
-* 0.2 ns there.
+* 60 um keeps the delay of 1 pF of sampling current near 0.2 ns at ss_cold, where a low
+* threshold at VCM still leaves little overdrive
 XMTP SP PH1E VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMTN SN PH1E VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
