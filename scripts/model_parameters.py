@@ -393,7 +393,8 @@ def printed_number(log, name):
 
 
 def sampling_units(netlist):
-    # the MIM units whose top plates are the stage-1 summing node sp, as (w, l) in um
+    # the MIM parts whose top plates are the stage-1 summing node sp, as (w, l) in um; a
+    # capacitor may be split into parts on one bottom plate
     try:
         text = open(netlist).read()
     except OSError as error:
@@ -402,6 +403,7 @@ def sampling_units(netlist):
     if body is None:
         raise measure.MeasureError(f"{netlist} holds no front_core")
     units = []
+    plates = set()
     for line in body.group(0).splitlines():
         words = line.split()
         if len(words) < 4 or not words[0].upper().startswith("X"):
@@ -412,8 +414,9 @@ def sampling_units(netlist):
         if "w" not in size or "l" not in size:
             raise measure.MeasureError(f"a sampling unit in {netlist} has no size: {line}")
         units.append((size["w"], size["l"]))
-    if len(units) != 4:
-        raise measure.MeasureError(f"{netlist} has {len(units)} units on the summing node, expected 4")
+        plates.add(words[2].lower())
+    if len(plates) != 4:
+        raise measure.MeasureError(f"{netlist} has {len(plates)} capacitors on the summing node, expected 4")
     return units
 
 

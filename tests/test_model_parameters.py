@@ -237,6 +237,7 @@ def test_noise_rejects_a_silent_resistor_and_a_missing_line():
 
 def test_sampling_units_are_read_from_the_netlist():
     assert sorted(model.sampling_units(case("front_core.spice"))) == [(11.0, 11.0)] * 3 + [(12.0, 10.0)]
+    assert model.sampling_units(case("front_core_split.spice")) == [(11.0, 5.5)] * 8
     for name in ("front_core_three_units.spice", "absent.spice"):
         with pytest.raises(measure.MeasureError):
             model.sampling_units(case(name))
