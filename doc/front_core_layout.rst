@@ -58,6 +58,90 @@ The ports leave both ends of the block on metal4 and rise to their tracks in the
 the block's own lines first and the clock lines outermost, each in the next column where no
 PMOS riser comes down. A ground link at each end joins the block's rail to the NMOS row's.
 
+Capacitor array
+---------------
+
+Each 250 fF capacitor of the MDAC is drawn as two parts of 11 um by 5.5 um, which are
+separate instances in the schematic with the area of one 11 um square unit between them.
+Because the kit draws MIM mismatch per instance, each capacitor keeps the mismatch of that
+unit. The sixteen parts stand in four rows of four inside a ring of twenty dummy parts, as
+below, with the top row of the picture first.
+
+.. list-table::
+   :header-rows: 0
+
+   * - C1N
+     - C2P
+     - C2N
+     - C1P
+   * - C3P
+     - CFN
+     - CFP
+     - C3N
+   * - C3N
+     - CFP
+     - CFN
+     - C3P
+   * - C1P
+     - C2N
+     - C2P
+     - C1N
+
+P and N parts alternate as a checkerboard, and each N part is the mirror of its P part about
+the centre line. The two parts of each capacitor stand point-symmetrically about the array's
+centre, so a linear gradient across the array changes every capacitor alike and leaves the
+gain and the DAC steps unchanged. The feedback capacitors take the four positions next to
+the centre.
+
+The kit's MIM model adds a perimeter term to the area term, so at tt each part is 126.4 fF
+and each capacitor 252.9 fF, against 249.2 fF for one 11 um square. All eight capacitors
+change alike, and their ratios hold.
+
+The layout script prints each capacitor's centroid as an offset from the array's centre,
+where a centroid is the mean of its parts' plate centres and the array's centre is the mean
+of all sixteen. ``make layout`` at commit c0f3b26 printed the offsets below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Capacitor
+     - Parts
+     - x offset (um)
+     - y offset (um)
+   * - XCFP
+     - 2
+     - 0.000
+     - 0.000
+   * - XC1P
+     - 2
+     - 0.000
+     - 0.000
+   * - XC2P
+     - 2
+     - 0.000
+     - 0.000
+   * - XC3P
+     - 2
+     - 0.000
+     - 0.000
+   * - XCFN
+     - 2
+     - 0.000
+     - 0.000
+   * - XC1N
+     - 2
+     - 0.000
+     - 0.000
+   * - XC2N
+     - 2
+     - 0.000
+     - 0.000
+   * - XC3N
+     - 2
+     - 0.000
+     - 0.000
+
 Matching
 --------
 
@@ -68,9 +152,10 @@ Matching
    * - Devices
      - Arrangement
    * - MIM array
-     - The four units of each side form a checkerboard in two rows of four, each N unit the
-       mirror of its P unit about the centre line, so both sides share one centroid. A ring
-       of dummy units, each with its plates shorted and tied to VSS, surrounds them.
+     - Each capacitor is two parts placed point-symmetrically about the array's centre, in
+       a checkerboard of P and N parts in four rows of four, each N part the mirror of its
+       P part about the centre line. A ring of dummy parts, each with its plates shorted
+       and tied to VSS, surrounds them.
    * - Input pair
      - Twelve units of 10 um in the order ABAB BB AA ABAB. Both sides share one centroid, and
        the N side is the mirror of the P side.

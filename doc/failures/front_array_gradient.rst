@@ -1,0 +1,17 @@
+Gradient in the front MIM array
+===============================
+
+The first drawn MIM array of the stage-1 MDAC was common-centroid only between the P and N
+sides. Within a side, the feedback capacitor and each DAC unit sat at single, different
+positions in two rows of four. On the P side the feedback capacitor stood 8.2 um right of
+the array's centre and 8.1 um below it, C1 and C3 23 um to either side, and C2 8.2 um left
+of it and 8.1 um above. A linear gradient g across the array then gave a gain error of
+about +0.5 g and an error of about g on the C2 and C3 steps, with the same sign on both
+sides, so the interleave of P and N did not cancel it.
+
+Each capacitor is now two parts of half the area, separate instances placed
+point-symmetrically about the array's centre in four rows of four, so that every
+capacitor's centroid is the centre. The layout script prints the offsets, all zero. The
+extracted core's residue error fell from 0.35, 0.28 and 0.43 mV at tt, ss_cold and ff_hot in
+the whole run of b11e3ec to 0.19, 0.16 and 0.23 mV at commit 80b5c0d. No gradient is
+simulated, so that change comes from the wiring of the new array, not from the centroids.
