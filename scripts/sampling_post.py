@@ -11,21 +11,27 @@ STILL_SLOPE = 1e5
 MOVING_SLOPE = 1e6
 SMALLEST_LEVEL = 1e-3
 CROSSING_WINDOW = 5e-9
+LEVEL_BAND = 0.1
+DAC_STEP = measure.FULL_SCALE / 4
+DIGIT_TOLERANCE = 0.25
 
 NETWORKS = ["mdac"] + [f"flash{k}" for k in range(1, SLICES + 1)]
+
+# the outer comparators and the levels at which they decide
+OUTER = {0.5: "flash6", -0.5: "flash1"}
 
 
 def slope_at(time, signal, instant, span=0.5e-9):
     return (np.interp(instant + span, time, signal) - np.interp(instant - span, time, signal)) / (2 * span)
 
 
-def zero_crossing(time, signal, instant):
-    # the input's own crossing nearest the sampling edge
+def level_crossing(time, signal, instant, level=0.0):
+    # the input's own crossing of the level nearest the sampling edge
     window = (time > instant - CROSSING_WINDOW) & (time < instant + CROSSING_WINDOW)
-    t, v = time[window], signal[window]
+    t, v = time[window], signal[window] - level
     index = np.nonzero(np.sign(v[:-1]) * np.sign(v[1:]) <= 0)[0]
     if len(index) == 0:
-        raise measure.MeasureError(f"the input does not cross zero within 5 ns of {instant * 1e9:.1f} ns")
+        raise measure.MeasureError(f"the input does not cross {level:+.3g} V within 5 ns of {instant * 1e9:.1f} ns")
     i = index[np.argmin(np.abs(t[index] - instant))]
     if v[i + 1] == v[i]:
         return float(t[i])
@@ -44,13 +50,12 @@ def calibration(levels, readings):
     return float(gain), float(offset)
 
 
-def sampling_delays(edges, crossings, slopes, held):
-    # Rising and falling crossings in equal numbers cancel any offset of the held values.
+def sampling_delays(edges, instants, slopes):
+    # Rising and falling samples in equal numbers cancel any static error of the held values.
     slopes = np.asarray(slopes, dtype=float)
     if len(slopes) < 2 or np.sum(slopes > 0) != np.sum(slopes < 0):
-        raise measure.MeasureError("the sine samples need as many rising as falling crossings")
-    instants = np.asarray(crossings) + np.asarray(held) / slopes
-    return float(np.mean(instants - np.asarray(edges)))
+        raise measure.MeasureError("the sine samples need as many rising as falling ones")
+    return float(np.mean(np.asarray(instants) - np.asarray(edges)))
 
 
 def worst_skew(skews):
@@ -60,8 +65,17 @@ def worst_skew(skews):
     return skews[int(np.argmax(np.abs(skews)))]
 
 
-def network_delays(folder):
-    # each network's sampling instant after the 0.9 V crossing of PH1E, in seconds
+def mdac_digits(raw, values):
+    # The residue is the input less the flash's digit times a quarter of the reference, so
+    # the digit is what brings the residue back to the input at the edge.
+    steps = (np.asarray(values, dtype=float) - np.asarray(raw, dtype=float)) / DAC_STEP
+    digits = np.round(steps)
+    if np.any(np.abs(steps - digits) > DIGIT_TOLERANCE):
+        raise measure.MeasureError("an MDAC residue fits no digit of the flash")
+    return digits
+
+
+def read_samples(folder):
     path = os.path.join(folder, "sampling.dat")
     plates = [f"{side}{k}" for k in range(1, SLICES + 1) for side in ("tn", "tp")]
     time, data = measure.read_columns(path, ["inp", "inn", "ph1e", "ph2e", "o1p", "o1n"] + plates)
@@ -89,30 +103,90 @@ def network_delays(folder):
         raise measure.MeasureError("no sample of the sine in the record")
     if np.any(levels & (edges > edges[moving][0])):
         raise measure.MeasureError("a DC level follows the sine")
+    known = [0.0] + list(OUTER)
+    for value in values[moving]:
+        if min(abs(value - level) for level in known) > LEVEL_BAND:
+            raise measure.MeasureError(f"a sine sample at {value:+.3f} V is near none of the levels measured")
 
-    crossings = np.array([zero_crossing(time, vin, edge) for edge in edges[moving]])
-    crossing_slopes = np.array([slope_at(time, vin, instant) for instant in crossings])
-    clock_rate = 1 / np.median(np.diff(edges))
-
-    delays = {}
+    # each network's held values as input voltages, the MDAC's with the flash's digit
+    # added back
+    held_of = {}
     for name in NETWORKS:
         readings = np.interp(reads, time, readings_of[name])
         gain, offset = calibration(values[levels], readings[levels])
         held = (readings[moving] - offset) / gain
-        delays[name] = sampling_delays(edges[moving], crossings, crossing_slopes, held)
-    return delays, clock_rate
+        if name == "mdac":
+            digits = mdac_digits(held, values[moving])
+            held = held + digits * DAC_STEP
+            held_of["mdac_digits"] = digits
+        held_of[name] = held
+    return {"time": time, "vin": vin, "edges": edges[moving], "values": values[moving],
+            "held": held_of, "clock_rate": 1 / np.median(np.diff(edges))}
+
+
+def level_delays(samples, level, names=NETWORKS):
+    # each network's sampling instant after the 0.9 V crossing of PH1E at one input level
+    time, vin = samples["time"], samples["vin"]
+    chosen = np.abs(samples["values"] - level) < LEVEL_BAND
+    edges = samples["edges"][chosen]
+    slopes = np.array([slope_at(time, vin, edge) for edge in edges])
+    if level != 0:
+        # Rising and falling samples cancel a static error only when both decide alike.
+        digits = samples["held"]["mdac_digits"][chosen]
+        if np.ptp(digits) != 0:
+            raise measure.MeasureError(f"the MDAC takes different digits at {level:+.3g} V")
+        for name in ["mdac", OUTER[level]]:
+            sides = np.sign(samples["held"][name][chosen] - level)
+            if np.ptp(sides) != 0 or sides[0] == 0:
+                raise measure.MeasureError(f"the {name} samples lie on both sides of {level:+.3g} V")
+
+    # each instant is where the input passed the held value
+    delays = {}
+    for name in names:
+        instants = [level_crossing(time, vin, edge, held) for edge, held in zip(edges, samples["held"][name][chosen])]
+        delays[name] = sampling_delays(edges, instants, slopes)
+    return delays
+
+
+def network_delays(folder):
+    # each network's sampling instant after the 0.9 V crossing of PH1E where the input
+    # crosses zero, in seconds
+    samples = read_samples(folder)
+    return level_delays(samples, 0.0), samples["clock_rate"]
+
+
+def sine_slope(clock_rate, level):
+    # slope of a full-scale sine at half the clock rate as it passes the level
+    return 2 * np.pi * clock_rate / 2 * np.sqrt(measure.FULL_SCALE ** 2 - level ** 2)
 
 
 def measure_sampling():
-    delays, clock_rate = network_delays(measure.run_folder())
-    full_scale_slope = 2 * np.pi * clock_rate / 2 * measure.FULL_SCALE
-    skews = [(delays[f"flash{k}"] - delays["mdac"]) * full_scale_slope for k in range(1, SLICES + 1)]
+    samples = read_samples(measure.run_folder())
+    clock_rate = samples["clock_rate"]
+    delays = level_delays(samples, 0.0)
+    skews = [(delays[f"flash{k}"] - delays["mdac"]) * sine_slope(clock_rate, 0.0) for k in range(1, SLICES + 1)]
     for k, skew in enumerate(skews, 1):
-        print(f"comparator {k}: sampling {delays[f'flash{k}'] * 1e9:+.4f} ns, skew {skew * 1e3:+.3f} mV")
+        print(f"comparator {k} at zero: sampling {delays[f'flash{k}'] * 1e9:+.4f} ns, skew {skew * 1e3:+.3f} mV")
+
+    outer_skews = []
+    outer_delays = {}
+    for level, name in OUTER.items():
+        outer_delays[level] = level_delays(samples, level, ["mdac", name])
+        lag = outer_delays[level][name] - outer_delays[level]["mdac"]
+        outer_skews.append(lag * sine_slope(clock_rate, level))
+        print(f"{name} at {level:+.1f} V: sampling {outer_delays[level][name] * 1e9:+.4f} ns, "
+              f"MDAC {outer_delays[level]['mdac'] * 1e9:+.4f} ns, skew {outer_skews[-1] * 1e3:+.3f} mV")
+
     measure.print_figure("mdac_delay_ns", delays["mdac"] * 1e9)
     for k in range(1, SLICES + 1):
         measure.print_figure(f"flash{k}_delay_ns", delays[f"flash{k}"] * 1e9)
-    measure.print_figure("skew_mv", worst_skew(skews) * 1e3)
+    for level, name in OUTER.items():
+        sign = "plus" if level > 0 else "minus"
+        measure.print_figure(f"mdac_delay_{sign}_ns", outer_delays[level]["mdac"] * 1e9)
+        measure.print_figure(f"{name}_delay_{sign}_ns", outer_delays[level][name] * 1e9)
+    measure.print_figure("skew_zero_mv", worst_skew(skews) * 1e3)
+    measure.print_figure("skew_outer_mv", worst_skew(outer_skews) * 1e3)
+    measure.print_figure("skew_mv", worst_skew(skews + outer_skews) * 1e3)
 
 
 if __name__ == "__main__":

@@ -11,22 +11,33 @@ import sicapo_measure as measure
 PERIOD = 100e-9
 STEP = 0.5e-9
 THRESHOLDS = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
+OUTER_ANGLE = np.arcsin(0.5 / 0.8)
 
 
 def edge(n):
     return (n + 1) * PERIOD + 1e-9
 
 
-def input_at(t, crossing_delay=0.3e-9):
+def input_at(t, crossing_delay=0.3e-9, centre=-0.3e-9, margin=3e-9):
     # warm-up at zero, DC levels at samples 8 and 9, then a full-scale sine at half the
-    # clock rate crossing zero 0.3 ns after each sampling edge
+    # clock rate through zero 0.3 ns after samples 10 and 11, and through +-0.5 V 3 ns
+    # either side of 0.3 ns before the edge at samples 12 to 15
     t = np.asarray(t, dtype=float)
     value = np.zeros_like(t)
     value[(t > edge(7) + 10e-9) & (t <= edge(8) + 10e-9)] = -0.04
     value[(t > edge(8) + 10e-9) & (t <= edge(9) + 10e-9)] = 0.04
-    moving = t > edge(9) + 10e-9
-    value[moving] = 0.8 * np.sin(np.pi * (t[moving] - edge(10) - crossing_delay) / PERIOD)
+    zero = (t > edge(9) + 10e-9) & (t <= edge(11) + 10e-9)
+    value[zero] = 0.8 * np.sin(np.pi * (t[zero] - edge(10) - crossing_delay) / PERIOD)
+    rise = (t > edge(11) + 10e-9) & (t <= edge(13) + 10e-9)
+    value[rise] = 0.8 * np.sin(np.pi * (t[rise] - edge(12) - centre - margin) / PERIOD + OUTER_ANGLE)
+    fall = t > edge(13) + 10e-9
+    value[fall] = 0.8 * np.sin(np.pi * (t[fall] - edge(14) - centre + margin) / PERIOD
+                               + np.pi - OUTER_ANGLE)
     return value
+
+
+def digit(value):
+    return sum(value > threshold for threshold in THRESHOLDS) - 3
 
 
 def falling_clock(t, edges):
@@ -46,17 +57,28 @@ def held_trace(t, edges, held):
     return trace
 
 
-def write_record(path, mdac_delay, flash_delays, mdac_offset=3e-3, flash_gain=0.6):
-    t = np.arange(0, edge(13) + 60e-9, STEP)
-    edges = [edge(n) for n in range(14)]
-    vin = input_at(t)
+def write_record(path, mdac_delay, flash_delays, mdac_offset=3e-3, flash_gain=0.6, outer_delays=None,
+                 outer_error=0.0, margin=3e-9):
+    # outer_delays replace flash_delays for samples near +-0.5 V, and outer_error adds a
+    # static error to every plate there, as a comparator's kick would
+    t = np.arange(0, edge(15) + 60e-9, STEP)
+    edges = [edge(n) for n in range(16)]
+    outer = [n >= 12 for n in range(16)]
+    vin = input_at(t, margin=margin)
     columns = [0.9 + vin / 2, 0.9 - vin / 2]
     columns.append(falling_clock(t, edges))
     columns.append(falling_clock(t, [instant + 50e-9 for instant in edges]))
-    residue = held_trace(t, edges, [4 * input_at([e + mdac_delay])[0] + mdac_offset for e in edges])
+    mdac_held = [input_at([e + mdac_delay], margin=margin)[0] for e in edges]
+    residue = held_trace(t, edges, [4 * (v - 0.2 * digit(v)) + mdac_offset for v in mdac_held])
     columns += [0.9 + residue / 2, 0.9 - residue / 2]
-    for k, delay in enumerate(flash_delays):
-        plates = held_trace(t, edges, [flash_gain * (input_at([e + delay])[0] - THRESHOLDS[k]) for e in edges])
+    outer_delays = outer_delays or flash_delays
+    for k in range(6):
+        held = []
+        for e, late in zip(edges, outer):
+            delay = outer_delays[k] if late else flash_delays[k]
+            error = outer_error if late else 0.0
+            held.append(flash_gain * (input_at([e + delay], margin=margin)[0] - THRESHOLDS[k]) + error)
+        plates = held_trace(t, edges, held)
         columns += [0.9 + plates / 2, 0.9 - plates / 2]
     table = np.column_stack([np.column_stack([t, column]) for column in columns])
     np.savetxt(path, table)
@@ -76,7 +98,14 @@ def test_delays_and_skew_known_answer(tmp_path, monkeypatch, capsys):
     assert result["mdac_delay_ns"] == pytest.approx(-0.30, abs=2e-3)
     assert result["flash1_delay_ns"] == pytest.approx(-0.40, abs=2e-3)
     assert result["flash5_delay_ns"] == pytest.approx(-0.25, abs=2e-3)
-    # 0.1 ns at 25.1 mV/ns, the flash sampling earlier than the MDAC
+    assert result["mdac_delay_plus_ns"] == pytest.approx(-0.30, abs=2e-3)
+    assert result["mdac_delay_minus_ns"] == pytest.approx(-0.30, abs=2e-3)
+    assert result["flash1_delay_minus_ns"] == pytest.approx(-0.40, abs=2e-3)
+    assert result["flash6_delay_plus_ns"] == pytest.approx(-0.30, abs=2e-3)
+    # 0.1 ns at 25.1 mV/ns through zero and at 19.6 mV/ns through -0.5 V, the flash
+    # sampling earlier than the MDAC
+    assert result["skew_zero_mv"] == pytest.approx(-2.513, abs=0.02)
+    assert result["skew_outer_mv"] == pytest.approx(-1.963, abs=0.02)
     assert result["skew_mv"] == pytest.approx(-2.513, abs=0.02)
 
 
@@ -85,23 +114,56 @@ def test_a_late_flash_gives_a_positive_skew(tmp_path, monkeypatch, capsys):
     write_record(tmp_path / "sampling.dat", -0.30e-9, delays)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     sampling.measure_sampling()
-    assert figures(capsys)["skew_mv"] == pytest.approx(20.11, abs=0.05)
+    result = figures(capsys)
+    assert result["skew_mv"] == pytest.approx(20.11, abs=0.05)
+    assert result["skew_outer_mv"] == pytest.approx(15.71, abs=0.05)
+
+
+def test_a_lag_at_the_outer_threshold_alone_is_the_worst(tmp_path, monkeypatch, capsys):
+    delays = [-0.30e-9] * 6
+    outer = [-1.50e-9] + [-0.30e-9] * 5
+    write_record(tmp_path / "sampling.dat", -0.30e-9, delays, outer_delays=outer)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sampling.measure_sampling()
+    result = figures(capsys)
+    assert result["skew_zero_mv"] == pytest.approx(0, abs=0.05)
+    # 1.2 ns early at 19.6 mV/ns
+    assert result["skew_outer_mv"] == pytest.approx(-23.56, abs=0.1)
+    assert result["skew_mv"] == pytest.approx(-23.56, abs=0.1)
 
 
 def test_offsets_and_gains_do_not_move_the_delays(tmp_path, monkeypatch, capsys):
     delays = [-0.30e-9] * 6
-    write_record(tmp_path / "sampling.dat", -0.30e-9, delays, mdac_offset=-20e-3, flash_gain=0.3)
+    write_record(tmp_path / "sampling.dat", -0.30e-9, delays, mdac_offset=-20e-3, flash_gain=0.3,
+                 outer_error=1e-3)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     sampling.measure_sampling()
     result = figures(capsys)
     assert result["mdac_delay_ns"] == pytest.approx(-0.30, abs=2e-3)
+    assert result["flash6_delay_plus_ns"] == pytest.approx(-0.30, abs=2e-3)
     assert result["skew_mv"] == pytest.approx(0, abs=0.05)
 
 
-def test_zero_crossing_known_answer():
+def test_samples_on_both_sides_of_the_outer_threshold_fail(tmp_path, monkeypatch):
+    write_record(tmp_path / "sampling.dat", -0.30e-9, [-0.30e-9] * 6, margin=0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        sampling.measure_sampling()
+
+
+def test_mdac_digits_known_answer():
+    digits = sampling.mdac_digits([0.06, -0.05, 0.01], [0.46, -0.45, 0.01])
+    assert list(digits) == [2, -2, 0]
+    with pytest.raises(measure.MeasureError):
+        sampling.mdac_digits([0.15], [0.46])
+
+
+def test_level_crossing_known_answer():
     t = np.arange(0, 20e-9, 0.5e-9)
     v = 0.025e9 * (t - 7.3e-9)
-    assert sampling.zero_crossing(t, v, 8e-9) == pytest.approx(7.3e-9)
+    assert sampling.level_crossing(t, v, 8e-9) == pytest.approx(7.3e-9)
+    assert sampling.level_crossing(t, v + 0.5, 8e-9, 0.5) == pytest.approx(7.3e-9)
+    assert sampling.level_crossing(t, -v - 0.5, 8e-9, -0.5) == pytest.approx(7.3e-9)
 
 
 def test_calibration_known_answer():
@@ -119,7 +181,7 @@ def test_calibration_needs_two_levels():
 
 def test_delays_need_both_slopes():
     with pytest.raises(measure.MeasureError):
-        sampling.sampling_delays([0, 1e-7], [0, 1e-7], [2.5e7, 2.5e7], [0, 0])
+        sampling.sampling_delays([0, 1e-7], [0, 1e-7], [2.5e7, 2.5e7])
 
 
 def test_worst_skew_keeps_its_sign_in_either_order():
