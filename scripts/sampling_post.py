@@ -50,11 +50,25 @@ def calibration(levels, readings):
     return float(gain), float(offset)
 
 
-def sampling_delays(edges, instants, slopes):
+def zero_crossing(time, signal, instant):
+    return level_crossing(time, signal, instant, 0.0)
+
+
+def check_directions(slopes):
     # Rising and falling samples in equal numbers cancel any static error of the held values.
     slopes = np.asarray(slopes, dtype=float)
     if len(slopes) < 2 or np.sum(slopes > 0) != np.sum(slopes < 0):
         raise measure.MeasureError("the sine samples need as many rising as falling ones")
+
+
+def sampling_delays(edges, crossings, slopes, held):
+    check_directions(slopes)
+    instants = np.asarray(crossings) + np.asarray(held) / np.asarray(slopes, dtype=float)
+    return float(np.mean(instants - np.asarray(edges)))
+
+
+def instant_delays(edges, instants, slopes):
+    check_directions(slopes)
     return float(np.mean(np.asarray(instants) - np.asarray(edges)))
 
 
@@ -144,7 +158,7 @@ def level_delays(samples, level, names=NETWORKS):
     delays = {}
     for name in names:
         instants = [level_crossing(time, vin, edge, held) for edge, held in zip(edges, samples["held"][name][chosen])]
-        delays[name] = sampling_delays(edges, instants, slopes)
+        delays[name] = instant_delays(edges, instants, slopes)
     return delays
 
 

@@ -181,7 +181,16 @@ def test_calibration_needs_two_levels():
 
 def test_delays_need_both_slopes():
     with pytest.raises(measure.MeasureError):
-        sampling.sampling_delays([0, 1e-7], [0, 1e-7], [2.5e7, 2.5e7])
+        sampling.sampling_delays([0, 1e-7], [0, 1e-7], [2.5e7, 2.5e7], [0, 0])
+    with pytest.raises(measure.MeasureError):
+        sampling.instant_delays([0, 1e-7], [0, 1e-7], [-2.5e7, -2.5e7])
+
+
+def test_delays_known_answer():
+    # held values 5 mV below the crossing at 25 mV/ns, rising and falling
+    assert sampling.sampling_delays([0, 1e-7], [1e-9, 101e-9], [2.5e7, -2.5e7], [-5e-3, 5e-3]) \
+        == pytest.approx(0.8e-9)
+    assert sampling.instant_delays([0, 1e-7], [0.5e-9, 100.7e-9], [2.5e7, -2.5e7]) == pytest.approx(0.6e-9)
 
 
 def test_worst_skew_keeps_its_sign_in_either_order():
