@@ -11,6 +11,8 @@ STILL_SLOPE = 1e5
 MOVING_SLOPE = 1e6
 SMALLEST_LEVEL = 1e-3
 CROSSING_WINDOW = 5e-9
+SINE_BEFORE = 80e-9
+SINE_AFTER = 8e-9
 LEVEL_BAND = 0.1
 DAC_STEP = measure.FULL_SCALE / 4
 DIGIT_TOLERANCE = 0.25
@@ -25,13 +27,13 @@ def slope_at(time, signal, instant, span=0.5e-9):
     return (np.interp(instant + span, time, signal) - np.interp(instant - span, time, signal)) / (2 * span)
 
 
-def level_crossing(time, signal, instant, level=0.0):
+def level_crossing(time, signal, instant, level=0.0, before=CROSSING_WINDOW, after=CROSSING_WINDOW):
     # the input's own crossing of the level nearest the sampling edge
-    window = (time > instant - CROSSING_WINDOW) & (time < instant + CROSSING_WINDOW)
+    window = (time > instant - before) & (time < instant + after)
     t, v = time[window], signal[window] - level
     index = np.nonzero(np.sign(v[:-1]) * np.sign(v[1:]) <= 0)[0]
     if len(index) == 0:
-        raise measure.MeasureError(f"the input does not cross {level:+.3g} V within 5 ns of {instant * 1e9:.1f} ns")
+        raise measure.MeasureError(f"the input does not cross {level:+.3g} V near {instant * 1e9:.1f} ns")
     i = index[np.argmin(np.abs(t[index] - instant))]
     if v[i + 1] == v[i]:
         return float(t[i])
@@ -154,10 +156,19 @@ def level_delays(samples, level, names=NETWORKS):
             if np.ptp(sides) != 0 or sides[0] == 0:
                 raise measure.MeasureError(f"the {name} samples lie on both sides of {level:+.3g} V")
 
-    # each instant is where the input passed the held value
+    # Through zero the sine is straight, and each instant is the crossing plus the held value
+    # over the slope. Through +-0.5 V it bends, and each instant is where the input passed
+    # the held value, anywhere on the sine that this sample saw.
     delays = {}
+    if level == 0:
+        crossings = np.array([level_crossing(time, vin, edge) for edge in edges])
+        crossing_slopes = np.array([slope_at(time, vin, instant) for instant in crossings])
+        for name in names:
+            delays[name] = sampling_delays(edges, crossings, crossing_slopes, samples["held"][name][chosen])
+        return delays
     for name in names:
-        instants = [level_crossing(time, vin, edge, held) for edge, held in zip(edges, samples["held"][name][chosen])]
+        instants = [level_crossing(time, vin, edge, held, SINE_BEFORE, SINE_AFTER)
+                    for edge, held in zip(edges, samples["held"][name][chosen])]
         delays[name] = instant_delays(edges, instants, slopes)
     return delays
 
