@@ -9,28 +9,29 @@ Sicapo stage-1 sampling instants of the MDAC and the flash
 
 * Sample n is taken on the falling clock edge at 100 ns + n x 100 ns. The first samples
 * are left to the wake-up, because VCM still moves the reset switches' resistance at
-* ss_cold, and the next two hold the DC levels that calibrate the MDAC's residue and the
-* flash's plates. Then a full-scale sine at half the clock rate passes through zero near
-* two sampling edges, rising and falling, and through +-0.5 V, where the outer comparators
-* decide, near four more, at the slope it has there. Each held value gives that network's
-* sampling instant.
+* ss_cold. Then a full-scale sine at half the clock rate passes through zero near two
+* sampling edges, rising and falling, and through +0.5 V and -0.5 V, where the outer
+* comparators decide, near two more, at the slope it has there. Each held value gives that
+* network's sampling instant.
 .param period=100n
 .param warmup=8
 .param amplitude=0.8
-.param level=0.04
 .param outer=0.5
-.param crossing_delay=1n
 .param sine_start={(warmup + 2)*period + 10n}
 .param zero_edge={(warmup + 3)*period}
 .param outer_edge={(warmup + 5)*period}
+.param radian=0.0174532925199433
+.param outer_degrees={asin(outer/amplitude)/radian}
 
-* Through +-0.5 V the sine passes 3 ns inside the MDAC's sampling instant, which falls
-* about 0.4 ns after the clock edge, so that the outer comparator and the MDAC's digit
-* decide alike when it rises and when it falls, even for a plate isolated 1 ns early, and
-* their static errors cancel between the two.
+* The MDAC samples about 0.4 ns after the clock edge. The sine crosses zero there, and
+* passes +-0.5 V 3 ns later, so that it stands 61 mV inside at the instant. Two DC levels
+* of that value, one of each sign, calibrate the MDAC's residue and the flash's plates.
+* Because the outer comparator and the MDAC's digit decide there as on the sine, even for
+* a plate isolated 1 ns early, the levels also take off the static errors of those
+* decisions.
 .param sampling_instant=0.4n
 .param outer_margin=3n
-.param outer_degrees={asin(outer/amplitude)*180/3.14159265358979}
+.param outer_held={amplitude*sin((outer_degrees - 180*outer_margin/period)*radian)}
 
 VDDA vdda_source 0 {vdd}
 RDDA vdda_source vdda 1
@@ -44,37 +45,26 @@ VREFN vrefn_source 0 0.5
 RREFN vrefn_source vrefn 1
 
 * Each sine source holds its starting value until it starts, and the level source takes
-* those values off. From its start, each new sine source meets one that cancels the sine
-* before it.
+* those values off. From its start, the second sine source meets one that cancels the first.
 .param zero_start={sine_start}
 .param rise_start={sine_start + 2*period}
-.param fall_start={sine_start + 4*period}
-.param zero_phase={-180*(zero_edge + crossing_delay - zero_start)/period}
+.param zero_phase={-180*(zero_edge + sampling_instant - zero_start)/period}
 .param zero_end_phase={zero_phase + 180*(rise_start - zero_start)/period}
 .param rise_phase={outer_degrees - 180*(outer_edge + sampling_instant + outer_margin - rise_start)/period}
-.param rise_end_phase={rise_phase + 180*(fall_start - rise_start)/period}
-.param fall_phase={180 - outer_degrees - 180*(outer_edge + 2*period + sampling_instant - outer_margin - fall_start)/period}
-.param radian=0.0174532925199433
 .param zero_held={amplitude*sin(zero_phase*radian)}
 .param zero_end_held={-amplitude*sin(zero_end_phase*radian)}
 .param rise_held={amplitude*sin(rise_phase*radian)}
-.param rise_end_held={-amplitude*sin(rise_end_phase*radian)}
-.param fall_held={amplitude*sin(fall_phase*radian)}
-.param after_zero={zero_end_held + rise_held + rise_end_held + fall_held}
-.param after_rise={rise_end_held + fall_held}
+.param after_zero={zero_end_held + rise_held}
 .param before={zero_held + after_zero}
 
 * differential input, moving 10 ns after a sampling edge
 VLEVEL input input_zero pwl(0 {-before} {warmup*period + 10n} {-before}
-+ {warmup*period + 12n} {-before - level/2} {(warmup + 1)*period + 10n} {-before - level/2}
-+ {(warmup + 1)*period + 12n} {-before + level/2} {zero_start} {-before + level/2}
-+ {zero_start + 2n} {-after_zero} {rise_start} {-after_zero} {rise_start + 2n} {-after_rise}
-+ {fall_start} {-after_rise} {fall_start + 2n} 0)
++ {warmup*period + 12n} {-before + outer_held} {(warmup + 1)*period + 10n} {-before + outer_held}
++ {(warmup + 1)*period + 12n} {-before - outer_held} {zero_start} {-before - outer_held}
++ {zero_start + 2n} {-after_zero} {rise_start} {-after_zero} {rise_start + 2n} 0)
 VZERO input_zero input_zero_end sin(0 {amplitude} {1/(2*period)} {zero_start} 0 {zero_phase})
 VZEROEND input_zero_end input_rise sin(0 {-amplitude} {1/(2*period)} {rise_start} 0 {zero_end_phase})
-VRISE input_rise input_rise_end sin(0 {amplitude} {1/(2*period)} {rise_start} 0 {rise_phase})
-VRISEEND input_rise_end input_fall sin(0 {-amplitude} {1/(2*period)} {fall_start} 0 {rise_end_phase})
-VFALL input_fall 0 sin(0 {amplitude} {1/(2*period)} {fall_start} 0 {fall_phase})
+VRISE input_rise 0 sin(0 {amplitude} {1/(2*period)} {rise_start} 0 {rise_phase})
 
 * input driver, 25 ohm a side
 EINP inp_half 0 input 0 0.5
@@ -109,7 +99,7 @@ XMD6 ib6 ib6 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMD7 ib7 ib7 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .option klu reltol=1e-3
-.tran 0.1n {(warmup + 8)*period + 60n} 0 2n
+.tran 0.1n {(warmup + 6)*period + 60n} 0 2n
 
 .control
 set num_threads=1

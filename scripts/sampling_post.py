@@ -56,22 +56,13 @@ def zero_crossing(time, signal, instant):
     return level_crossing(time, signal, instant, 0.0)
 
 
-def check_directions(slopes):
-    # Rising and falling samples in equal numbers cancel any static error of the held values.
+def sampling_delays(edges, crossings, slopes, held):
+    # Rising and falling crossings in equal numbers cancel any offset of the held values.
     slopes = np.asarray(slopes, dtype=float)
     if len(slopes) < 2 or np.sum(slopes > 0) != np.sum(slopes < 0):
-        raise measure.MeasureError("the sine samples need as many rising as falling ones")
-
-
-def sampling_delays(edges, crossings, slopes, held):
-    check_directions(slopes)
-    instants = np.asarray(crossings) + np.asarray(held) / np.asarray(slopes, dtype=float)
+        raise measure.MeasureError("the sine samples need as many rising as falling crossings")
+    instants = np.asarray(crossings) + np.asarray(held) / slopes
     return float(np.mean(instants - np.asarray(edges)))
-
-
-def instant_delays(edges, instants, slopes):
-    check_directions(slopes)
-    return float(np.mean(np.asarray(instants) - np.asarray(edges)))
 
 
 def worst_skew(skews):
@@ -79,6 +70,12 @@ def worst_skew(skews):
     if not skews or not all(np.isfinite(skews)):
         raise measure.MeasureError("no finite skew to take the worst of")
     return skews[int(np.argmax(np.abs(skews)))]
+
+
+def flash_digits(values):
+    # the digit an ideal flash takes at each input
+    thresholds = [(2 * k - 7) * measure.FULL_SCALE / 8 for k in range(1, SLICES + 1)]
+    return np.array([sum(value > threshold for threshold in thresholds) - 3 for value in values], dtype=float)
 
 
 def mdac_digits(raw, values):
@@ -124,20 +121,26 @@ def read_samples(folder):
         if min(abs(value - level) for level in known) > LEVEL_BAND:
             raise measure.MeasureError(f"a sine sample at {value:+.3f} V is near none of the levels measured")
 
-    # each network's held values as input voltages, the MDAC's with the flash's digit
-    # added back
+    # Each network's held values as input voltages, the MDAC's with the flash's digit added
+    # back. The DC levels stand where the flash takes a digit of its own, which the MDAC's
+    # calibration takes off.
     held_of = {}
+    level_digits = flash_digits(values[levels])
     for name in NETWORKS:
         readings = np.interp(reads, time, readings_of[name])
-        gain, offset = calibration(values[levels], readings[levels])
-        held = (readings[moving] - offset) / gain
         if name == "mdac":
+            gain, offset = calibration(values[levels] - level_digits * DAC_STEP, readings[levels])
+            held = (readings[moving] - offset) / gain
             digits = mdac_digits(held, values[moving])
             held = held + digits * DAC_STEP
             held_of["mdac_digits"] = digits
+        else:
+            gain, offset = calibration(values[levels], readings[levels])
+            held = (readings[moving] - offset) / gain
         held_of[name] = held
     return {"time": time, "vin": vin, "edges": edges[moving], "values": values[moving],
-            "held": held_of, "clock_rate": 1 / np.median(np.diff(edges))}
+            "held": held_of, "levels": values[levels], "level_digits": level_digits,
+            "clock_rate": 1 / np.median(np.diff(edges))}
 
 
 def level_delays(samples, level, names=NETWORKS):
@@ -145,31 +148,34 @@ def level_delays(samples, level, names=NETWORKS):
     time, vin = samples["time"], samples["vin"]
     chosen = np.abs(samples["values"] - level) < LEVEL_BAND
     edges = samples["edges"][chosen]
-    slopes = np.array([slope_at(time, vin, edge) for edge in edges])
-    if level != 0:
-        # Rising and falling samples cancel a static error only when both decide alike.
-        digits = samples["held"]["mdac_digits"][chosen]
-        if np.ptp(digits) != 0:
-            raise measure.MeasureError(f"the MDAC takes different digits at {level:+.3g} V")
-        for name in ["mdac", OUTER[level]]:
-            sides = np.sign(samples["held"][name][chosen] - level)
-            if np.ptp(sides) != 0 or sides[0] == 0:
-                raise measure.MeasureError(f"the {name} samples lie on both sides of {level:+.3g} V")
-
-    # Through zero the sine is straight, and each instant is the crossing plus the held value
-    # over the slope. Through +-0.5 V it bends, and each instant is where the input passed
-    # the held value, anywhere on the sine that this sample saw.
     delays = {}
+
+    # Through zero the sine is straight, rising and falling samples cancel the offsets, and
+    # each instant is the crossing plus the held value over the slope.
     if level == 0:
         crossings = np.array([level_crossing(time, vin, edge) for edge in edges])
-        crossing_slopes = np.array([slope_at(time, vin, instant) for instant in crossings])
+        slopes = np.array([slope_at(time, vin, instant) for instant in crossings])
         for name in names:
-            delays[name] = sampling_delays(edges, crossings, crossing_slopes, samples["held"][name][chosen])
+            delays[name] = sampling_delays(edges, crossings, slopes, samples["held"][name][chosen])
         return delays
+
+    # Through +-0.5 V the calibration takes off the static errors only where the comparator
+    # and the MDAC's digit decide as at the DC level beside it.
+    beside = np.abs(samples["levels"] - level) < LEVEL_BAND
+    if not np.any(chosen) or np.sum(beside) != 1:
+        raise measure.MeasureError(f"the record needs sine samples and one DC level near {level:+.3g} V")
+    side = np.sign(samples["levels"][beside][0] - level)
+    if np.any(samples["held"]["mdac_digits"][chosen] != samples["level_digits"][beside][0]):
+        raise measure.MeasureError(f"the MDAC takes another digit near {level:+.3g} V than at its DC level")
+    if np.any(np.sign(samples["held"][OUTER[level]][chosen] - level) != side):
+        raise measure.MeasureError(f"{OUTER[level]} decides otherwise near {level:+.3g} V than at its DC level")
+
+    # The sine bends there, and each instant is where the input passed the held value,
+    # anywhere on the sine that this sample saw.
     for name in names:
         instants = [level_crossing(time, vin, edge, held, SINE_BEFORE, SINE_AFTER)
                     for edge, held in zip(edges, samples["held"][name][chosen])]
-        delays[name] = instant_delays(edges, instants, slopes)
+        delays[name] = float(np.mean(np.asarray(instants) - edges))
     return delays
 
 

@@ -12,27 +12,27 @@ PERIOD = 100e-9
 STEP = 0.5e-9
 THRESHOLDS = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
 OUTER_ANGLE = np.arcsin(0.5 / 0.8)
+INSTANT = -0.3e-9
+MARGIN = 3e-9
+OUTER_HELD = 0.8 * np.sin(OUTER_ANGLE - np.pi * MARGIN / PERIOD)
 
 
 def edge(n):
     return (n + 1) * PERIOD + 1e-9
 
 
-def input_at(t, crossing_delay=0.3e-9, centre=-0.3e-9, margin=3e-9):
-    # warm-up at zero, DC levels at samples 8 and 9, then a full-scale sine at half the
-    # clock rate through zero 0.3 ns after samples 10 and 11, and through +-0.5 V 3 ns
-    # either side of 0.3 ns before the edge at samples 12 to 15
+def input_at(t, margin=MARGIN):
+    # warm-up at zero, DC levels of +-0.439 V at samples 8 and 9, then a full-scale sine at
+    # half the clock rate through zero at the instant of samples 10 and 11, and through
+    # +0.5 V and -0.5 V 3 ns after it at samples 12 and 13
     t = np.asarray(t, dtype=float)
     value = np.zeros_like(t)
-    value[(t > edge(7) + 10e-9) & (t <= edge(8) + 10e-9)] = -0.04
-    value[(t > edge(8) + 10e-9) & (t <= edge(9) + 10e-9)] = 0.04
+    value[(t > edge(7) + 10e-9) & (t <= edge(8) + 10e-9)] = OUTER_HELD
+    value[(t > edge(8) + 10e-9) & (t <= edge(9) + 10e-9)] = -OUTER_HELD
     zero = (t > edge(9) + 10e-9) & (t <= edge(11) + 10e-9)
-    value[zero] = 0.8 * np.sin(np.pi * (t[zero] - edge(10) - crossing_delay) / PERIOD)
-    rise = (t > edge(11) + 10e-9) & (t <= edge(13) + 10e-9)
-    value[rise] = 0.8 * np.sin(np.pi * (t[rise] - edge(12) - centre - margin) / PERIOD + OUTER_ANGLE)
-    fall = t > edge(13) + 10e-9
-    value[fall] = 0.8 * np.sin(np.pi * (t[fall] - edge(14) - centre + margin) / PERIOD
-                               + np.pi - OUTER_ANGLE)
+    value[zero] = 0.8 * np.sin(np.pi * (t[zero] - edge(10) - INSTANT) / PERIOD)
+    outer = t > edge(11) + 10e-9
+    value[outer] = 0.8 * np.sin(np.pi * (t[outer] - edge(12) - INSTANT - margin) / PERIOD + OUTER_ANGLE)
     return value
 
 
@@ -58,26 +58,26 @@ def held_trace(t, edges, held):
 
 
 def write_record(path, mdac_delay, flash_delays, mdac_offset=3e-3, flash_gain=0.6, outer_delays=None,
-                 outer_error=0.0, margin=3e-9):
-    # outer_delays replace flash_delays for samples near +-0.5 V, and outer_error adds a
-    # static error to every plate there, as a comparator's kick would
-    t = np.arange(0, edge(15) + 60e-9, STEP)
-    edges = [edge(n) for n in range(16)]
-    outer = [n >= 12 for n in range(16)]
-    vin = input_at(t, margin=margin)
+                 kick=0.0, dac_error=0.0, margin=MARGIN):
+    # outer_delays replace flash_delays for the samples near +-0.5 V; kick moves each plate
+    # by its comparator's decision, and dac_error each residue by its digit
+    t = np.arange(0, edge(13) + 60e-9, STEP)
+    edges = [edge(n) for n in range(14)]
+    outer = [n >= 12 for n in range(14)]
+    vin = input_at(t, margin)
     columns = [0.9 + vin / 2, 0.9 - vin / 2]
     columns.append(falling_clock(t, edges))
     columns.append(falling_clock(t, [instant + 50e-9 for instant in edges]))
-    mdac_held = [input_at([e + mdac_delay], margin=margin)[0] for e in edges]
-    residue = held_trace(t, edges, [4 * (v - 0.2 * digit(v)) + mdac_offset for v in mdac_held])
+    mdac_held = [input_at([e + mdac_delay], margin)[0] for e in edges]
+    residue = held_trace(t, edges, [4 * (v - 0.2 * digit(v)) + dac_error * digit(v) + mdac_offset
+                                    for v in mdac_held])
     columns += [0.9 + residue / 2, 0.9 - residue / 2]
     outer_delays = outer_delays or flash_delays
     for k in range(6):
         held = []
         for e, late in zip(edges, outer):
-            delay = outer_delays[k] if late else flash_delays[k]
-            error = outer_error if late else 0.0
-            held.append(flash_gain * (input_at([e + delay], margin=margin)[0] - THRESHOLDS[k]) + error)
+            v = input_at([e + (outer_delays[k] if late else flash_delays[k])], margin)[0]
+            held.append(flash_gain * (v - THRESHOLDS[k]) + kick * np.sign(v - THRESHOLDS[k]))
         plates = held_trace(t, edges, held)
         columns += [0.9 + plates / 2, 0.9 - plates / 2]
     table = np.column_stack([np.column_stack([t, column]) for column in columns])
@@ -132,26 +132,30 @@ def test_a_lag_at_the_outer_threshold_alone_is_the_worst(tmp_path, monkeypatch, 
     assert result["skew_mv"] == pytest.approx(-23.56, abs=0.1)
 
 
-def test_offsets_and_gains_do_not_move_the_delays(tmp_path, monkeypatch, capsys):
+def test_offsets_gains_kicks_and_dac_steps_do_not_move_the_delays(tmp_path, monkeypatch, capsys):
     delays = [-0.30e-9] * 6
     write_record(tmp_path / "sampling.dat", -0.30e-9, delays, mdac_offset=-20e-3, flash_gain=0.3,
-                 outer_error=1e-3)
+                 kick=2e-3, dac_error=1e-3)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     sampling.measure_sampling()
     result = figures(capsys)
     assert result["mdac_delay_ns"] == pytest.approx(-0.30, abs=2e-3)
+    assert result["mdac_delay_plus_ns"] == pytest.approx(-0.30, abs=2e-3)
     assert result["flash6_delay_plus_ns"] == pytest.approx(-0.30, abs=2e-3)
+    assert result["flash1_delay_minus_ns"] == pytest.approx(-0.30, abs=2e-3)
     assert result["skew_mv"] == pytest.approx(0, abs=0.05)
 
 
-def test_samples_on_both_sides_of_the_outer_threshold_fail(tmp_path, monkeypatch):
-    write_record(tmp_path / "sampling.dat", -0.30e-9, [-0.30e-9] * 6, margin=0.0)
+def test_a_decision_unlike_the_dc_level_fails(tmp_path, monkeypatch):
+    # the sine passes +-0.5 V at the instant, so the outer samples stand on the threshold
+    write_record(tmp_path / "sampling.dat", -0.30e-9, [-0.30e-9] * 5 + [0.5e-9], margin=0.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         sampling.measure_sampling()
 
 
-def test_mdac_digits_known_answer():
+def test_digits_known_answer():
+    assert list(sampling.flash_digits([0.439, -0.439, 0.05, 0.55])) == [2, -2, 0, 3]
     digits = sampling.mdac_digits([0.06, -0.05, 0.01], [0.46, -0.45, 0.01])
     assert list(digits) == [2, -2, 0]
     with pytest.raises(measure.MeasureError):
@@ -182,15 +186,12 @@ def test_calibration_needs_two_levels():
 def test_delays_need_both_slopes():
     with pytest.raises(measure.MeasureError):
         sampling.sampling_delays([0, 1e-7], [0, 1e-7], [2.5e7, 2.5e7], [0, 0])
-    with pytest.raises(measure.MeasureError):
-        sampling.instant_delays([0, 1e-7], [0, 1e-7], [-2.5e7, -2.5e7])
 
 
 def test_delays_known_answer():
     # held values 5 mV below the crossing at 25 mV/ns, rising and falling
     assert sampling.sampling_delays([0, 1e-7], [1e-9, 101e-9], [2.5e7, -2.5e7], [-5e-3, 5e-3]) \
         == pytest.approx(0.8e-9)
-    assert sampling.instant_delays([0, 1e-7], [0.5e-9, 100.7e-9], [2.5e7, -2.5e7]) == pytest.approx(0.6e-9)
 
 
 def test_worst_skew_keeps_its_sign_in_either_order():
