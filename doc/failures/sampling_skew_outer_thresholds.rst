@@ -8,17 +8,21 @@ threshold plates stand at other voltages, so nothing showed that the zero-crossi
 bounds theirs.
 
 The bench now also passes the full-scale sine at half the clock rate through +0.5 V and
--0.5 V near four more sampling edges, rising and falling at each level, and the row takes
-the worst of every comparator at zero and of each outer comparator at its own level, at the
-sine's slope there. The MDAC's residue at those levels carries the flash's digit, which the
-measurement adds back. The sine passes the level 3 ns inside the MDAC's sampling instant,
-so that the outer comparator and the digit decide alike when the input rises and when it
-falls. Otherwise the comparator's kick and the DAC step differ between the two directions
-and their static errors do not cancel. Through zero each instant is still the crossing plus
-the held value over the slope. Through +-0.5 V the sine bends over those 3 ns, so each
-instant is read where the input passed the held value.
+-0.5 V near two more sampling edges, and the row takes the worst of every comparator at
+zero and of each outer comparator at its own level, at the sine's slope there. The sine
+passes each level 3 ns after the MDAC's sampling instant, so that it stands 61 mV inside at
+the instant, and the two DC levels that calibrate the plates and the residue stand at that
+value, +-0.439 V, in place of +-20 mV. There the outer comparator and the MDAC's digit
+decide as on the sine, so the calibration also takes off the static errors that follow
+those decisions, the comparator's kick and the DAC step, which one sample could not tell
+from a delay. The measurement adds the flash's digit back to the MDAC's residue. The zero
+crossings now fall at the MDAC's sampling instant, about 0.4 ns after the clock edge, in
+place of 1 ns, so that the calibration's gain, now taken across two DAC digits, hardly
+enters there. Through zero each instant is still the crossing plus the held value over the
+slope. Through +-0.5 V the sine bends over the 3 ns, so each instant is read where the input
+passed the held value.
 
-The sampling bench at commit a9e89c8 gave the figures below, in mV for the skews and in ns
+The sampling bench at commit 513fad7 gave the figures below, in mV for the skews and in ns
 after the 0.9 V crossing of PH1E for the delays.
 
 .. list-table::
@@ -30,46 +34,54 @@ after the 0.9 V crossing of PH1E for the delays.
      - ss_cold
      - ff_hot
    * - Worst skew at zero
-     - -0.369
-     - -2.599
-     - +0.159
+     - -0.402
+     - -3.004
+     - +0.166
    * - Worst skew at +-0.5 V
-     - -0.131
-     - -1.726
-     - +0.168
+     - -0.289
+     - -2.138
+     - +0.140
    * - MDAC delay at zero
-     - -0.325
-     - -0.704
+     - -0.324
+     - -0.702
      - -0.249
    * - MDAC delay at +0.5 V
-     - -0.323
+     - -0.322
      - -0.687
-     - -0.249
+     - -0.250
    * - Comparator 6 delay at zero
-     - -0.339
-     - -0.807
-     - -0.246
+     - -0.340
+     - -0.812
+     - -0.248
    * - Comparator 6 delay at +0.5 V
-     - -0.320
-     - -0.772
-     - -0.240
+     - -0.337
+     - -0.796
+     - -0.242
 
-Both networks sample up to 35 ps later at +-0.5 V than at zero at ss_cold, and within 20 ps
-of it at tt and ff_hot. The skew at the outer thresholds stays below the zero-crossing
-figure at tt and ss_cold and exceeds it by 0.01 mV at ff_hot.
+The skew at the outer thresholds stays below the zero-crossing figure at every corner.
+Note that the outer samples come two periods after the zero crossings, and at ss_cold the
+instants still move with the time since wake-up (see below), so part of the 15 ps by which
+both networks sample later there may be that drift. The instants at ss_cold also depend on
+the sample before. With the two DC levels in the other order, run by hand from the same
+ss_cold run folder, the worst skew was -2.55 mV at zero and -2.52 mV at +-0.5 V, and
+comparator 1 moved by up to 29 ps.
 
 Bench time
 ----------
 
 The first form of the input weighted three sine sources together in a behavioural source.
-Its products of node voltages made the run at ss_cold take over 18 minutes, against
+Its products of node voltages made the run at ss_cold take over 18 minutes, against about
 1.4 minutes for the previous bench, and the run was stopped. The sine sources now stand in
 series with a level source that takes their held values off, as before, and linear
 controlled sources split the input between the two sides.
 
-A warm-up of six samples in place of eight would have kept the record at its previous
-length. At ss_cold it moved the MDAC's delay at zero from -0.704 ns to -0.791 ns and the
-worst skew from -2.60 mV to -3.30 mV, because VCM is still settling, and it saved no CPU
-time within the spread of these runs, so the eight samples are kept. Run by hand from the
-same ss_cold run folder, ngspice took 74 s of CPU time for the new bench with eight
-warm-up samples, 78 s with six, and 84 s for the previous bench.
+The second form took a rising and a falling sample at each outer level, whose static errors
+cancel, and needed 16 periods against 14. Run by hand side by side from the same tt run
+folder, ngspice took 55.2 s of CPU time for it against 49.9 s for the previous bench. A
+warm-up of six samples in place of eight would have kept 14 periods, but at ss_cold it moved
+the MDAC's delay at zero from -0.704 ns to -0.791 ns and the worst skew from -2.60 mV to
+-3.30 mV, because VCM is still settling.
+
+The bench now takes one sample at each outer level and calibrates at the same value, and
+keeps 14 periods and the eight warm-up samples. Run by hand side by side from the same tt
+run folder, ngspice took 60.5 s of CPU time for it against 60.7 s for the previous bench.
