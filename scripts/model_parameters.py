@@ -76,7 +76,7 @@ SUMMING_NODES = {
     "stage": ("stage_cell", "xs2", PERIOD / 2 - 3e-9),
     "half": ("stage_cell", "xs3", -2e-9),
 }
-SAMPLING_UNITS = {"front": 4, "stage": 2, "half": 2}
+SAMPLING_CAPACITORS = {"front": 4, "stage": 2, "half": 2}
 DEVICE_CAPACITANCE = {"gate": "cgg", "drain": "capbd", "source": "capbs"}
 
 DIGIT_NAMES = {-3: "m3", -2: "m2", -1: "m1", 0: "0", 1: "p1", 2: "p2", 3: "p3"}
@@ -538,13 +538,14 @@ def node_capacitances(log, nodes, unit_count):
     noise."""
     result = {}
     for (name, side), found in nodes.items():
+        # a capacitor may be drawn as parts on one bottom plate
         units = [(w, l) for w, l, _ in found["units"]]
-        if len(units) != unit_count[name]:
-            raise measure.MeasureError(f"the {name} summing node s{side} has {len(units)} units, expected "
+        plates = {other for _, _, other in found["units"]}
+        if len(plates) != unit_count[name]:
+            raise measure.MeasureError(f"the {name} summing node s{side} has {len(plates)} capacitors, expected "
                                        f"{unit_count[name]}")
         if not any(terminal == "gate" for _, terminal in found["terminals"]):
             raise measure.MeasureError(f"the {name} summing node s{side} reaches no op-amp input")
-        plates = {other for _, _, other in found["units"]}
         fringe = sum(value for other, value in found["capacitors"] if other in plates)
         parasitic = sum(value for other, value in found["capacitors"] if other not in plates)
         for index in range(len(found["terminals"])):
@@ -657,7 +658,7 @@ def characterise(run):
         out.write(device_probes(nodes))
 
     log = simulate(run, "model_residue")
-    capacitances = node_capacitances(log, nodes, SAMPLING_UNITS)
+    capacitances = node_capacitances(log, nodes, SAMPLING_CAPACITORS)
     residues = read_residues(run.path("model_residue.dat"))
     parameters = residue_parameters(residues)
     parameters["mdac_tau"] = mdac_tau(residues, parameters)

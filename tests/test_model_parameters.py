@@ -288,6 +288,19 @@ def test_summing_node_capacitances_from_the_netlist_and_the_run():
     assert capacitances[("front", "n")][2] == pytest.approx((50 + 3 + 6 + 20) * 1e-15, rel=1e-9)
 
 
+def test_summing_node_counts_a_capacitor_drawn_in_parts_once():
+    text = open(case("summing_node.spice")).read().replace(
+        "X1 sp BFP sky130_fd_pr__cap_mim_m3_1 w=11 l=11",
+        "X1 sp BFP sky130_fd_pr__cap_mim_m3_1 w=11 l=5.5\nX11 sp BFP sky130_fd_pr__cap_mim_m3_1 w=11 l=5.5")
+    capacitances = model.node_capacitances(open(case("summing_node.log")).read(), front_nodes(text), {"front": 4})
+    units, fringe, _ = capacitances[("front", "p")]
+    assert sorted(units) == [(11.0, 5.5)] * 2 + [(11.0, 11.0)] * 2 + [(12.0, 10.0)]
+    assert fringe == pytest.approx(10e-15, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(open(case("summing_node.log")).read(),
+                                front_nodes(text.replace("X2 sp B1P", "X2 sp BFP")), {"front": 4})
+
+
 def test_summing_node_rejects_a_missing_unit_input_or_measure():
     text = open(case("summing_node.spice")).read()
     log = open(case("summing_node.log")).read()
