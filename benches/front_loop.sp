@@ -12,7 +12,12 @@ Sicapo front MDAC loop gains in the amplify phase, at zero and full-scale residu
 * plates the references hold, and both hold them at AC ground for the differential loop.
 * The zero residue is read at 1 mV, because at exactly zero the operating point does not
 * converge at ss_cold.
-.param residue=0 digit=1
+* The bench runs this deck twice for each residue, and front_loop_case.spice gives the
+* residue, the digit and the pass. The first pass (start = 1) feeds stage 2 from ideal
+* sources at the held output levels and prints every node. The second pass starts from
+* those levels through .nodeset and reads the loops, the internal ones only where
+* internal = 1.
+.include front_loop_case.spice
 
 VDDA vdda_source 0 {vdd}
 RDDA vdda_source vdda 1
@@ -102,7 +107,18 @@ CWB1N b1n vssa 15f
 CWB2N b2n vssa 15f
 CWB3N b3n vssa 15f
 
-XS2 o1p o1n o2p o2n vrefp vrefn vcm ib2 ph2 ph2b ph2e ph1 ph1b lat1 pre pd q2h q2l vdda vssa stage_cell side=9.85
+* Stage 2 and the op-amp's outputs find their operating points apart in the first pass,
+* because together they failed gmin and source stepping at some residues and corners.
+* There, stage 2's inputs are held at the output levels and cut from the outputs, and in
+* the second pass they are joined to the outputs through 1 mohm. The kit's models do not
+* load inside a netlist .if, so resistors of 1 mohm or 1e15 ohm make the switch.
+VS2P s2p_held 0 {0.9 + residue/2}
+VS2N s2n_held 0 {0.9 - residue/2}
+RS2HOLDP s2p_held s2p {1m + (1 - start)*1e15}
+RS2HOLDN s2n_held s2n {1m + (1 - start)*1e15}
+RS2P o1p s2p {1m + start*1e15}
+RS2N o1n s2n {1m + start*1e15}
+XS2 s2p s2n o2p o2n vrefp vrefn vcm ib2 ph2 ph2b ph2e ph1 ph1b lat1 pre pd q2h q2l vdda vssa stage_cell side=9.85
 
 * idle bias outputs end in diodes like the op-amps' inputs
 XMD3 ib3 ib3 vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -155,55 +171,44 @@ IPBOOSTN 0 xcore.xota.gpn dc 0 ac 0
 * that branch, and the 0.1 nA that it adds moves the bias currents by 2e-5.
 RSTART vdda xbias.vbn 1e10
 
-* Each AC analysis repeats the operating point, which takes most of the run. The -0.8 V
-* residue is the mirror image of +0.8 V, so the internal loops are read at zero and +0.8 V.
-* The sweeps start at 100 Hz, below the dominant pole of the loop near 3 kHz and clear of
-* the junction conductance that the simulator adds at each capacitive node.
-* The operating point converges at every corner with the Sparse solver and a start at the
-* held output levels. With KLU, or with no start, it fails at ss_cold.
+* Each AC analysis repeats the operating point, which the second pass starts at the first
+* pass's levels. The -0.8 V residue is the mirror image of +0.8 V, so the internal loops are
+* read at zero and +0.8 V. The sweeps start at 100 Hz, below the dominant pole of the loop
+* near 3 kHz and clear of the junction conductance that the simulator adds at each
+* capacitive node. The Sparse solver is kept, because KLU failed at ss_cold.
 .option sparse
 .nodeset v(o1p)={0.9 + residue/2} v(o1n)={0.9 - residue/2}
+.csparam start={start}
+.csparam internal={internal}
 .control
 set num_threads=1
 set wr_singlescale
-save xcore.sp xcore.sn o1p o1n vrefp vrefn
-+ xcore.xota.cmg xcore.xota.cmc vcmfb#branch
-+ xcore.xota.gnp xcore.xota.gnn xcore.xota.nb_outp xcore.xota.nb_outn
-+ vnboostp#branch vnboostn#branch
-+ xcore.xota.gpp xcore.xota.gpn xcore.xota.pb_outp xcore.xota.pb_outn
-+ vpboostp#branch vpboostn#branch
 
-foreach index 1 2 3
-  if $index = 1
-    set case = minus
-    alterparam residue=-0.8
-    alterparam digit=-1
-  end
-  if $index = 2
-    set case = zero
-    alterparam residue=1m
-    alterparam digit=1
-  end
-  if $index = 3
-    set case = plus
-    alterparam residue=0.8
-    alterparam digit=1
-  end
-  reset
+if start > 0.5
+  * op-amp and stage 2 apart, every node for the second pass
+  op
+  print all > loop_start.txt
+else
+  save xcore.sp xcore.sn o1p o1n vrefp vrefn vsense#branch
+  + xcore.xota.cmg xcore.xota.cmc vcmfb#branch
+  + xcore.xota.gnp xcore.xota.gnn xcore.xota.nb_outp xcore.xota.nb_outn
+  + vnboostp#branch vnboostn#branch
+  + xcore.xota.gpp xcore.xota.gpn xcore.xota.pb_outp xcore.xota.pb_outn
+  + vpboostp#branch vpboostn#branch
 
   * operating point, checked by the post script
   op
   let output_v = v(o1p) - v(o1n)
   let input_v = v(xcore.sp) - v(xcore.sn)
   let bias_a = i(vsense)
-  wrdata loop_{$case}_op.dat output_v input_v bias_a
+  wrdata loop_op.dat output_v input_v bias_a
 
   * differential loop, closed, driven from the references
   alter @vrefp[acmag] = 0.5
   alter @vrefn[acmag] = 0.5
   alter @vrefn[acphase] = 180
   ac dec 20 100 10g
-  wrdata loop_{$case}_closed.dat v(vrefp) v(vrefn) v(o1p) v(o1n)
+  wrdata loop_closed.dat v(vrefp) v(vrefn) v(o1p) v(o1n)
   alter @vrefp[acmag] = 0
   alter @vrefn[acmag] = 0
   alter @vrefn[acphase] = 0
@@ -214,45 +219,43 @@ foreach index 1 2 3
     alter @i{$node}n[acmag] = 1
     alter @i{$node}n[acphase] = 180
     ac dec 20 100 10g
-    wrdata loop_{$case}_{$node}.dat v(xcore.sp) v(xcore.sn) v(o1p) v(o1n)
+    wrdata loop_{$node}.dat v(xcore.sp) v(xcore.sn) v(o1p) v(o1n)
     alter @i{$node}p[acmag] = 0
     alter @i{$node}n[acmag] = 0
     alter @i{$node}n[acphase] = 0
   end
 
-  if $index = 1
-    continue
-  end
+  if internal > 0.5
+    * CMFB loop
+    alter @vcmfb[acmag] = 1
+    ac dec 20 100 10g
+    wrdata loop_cmfb_voltage.dat v(xcore.xota.cmg) v(xcore.xota.cmc)
+    alter @vcmfb[acmag] = 0
+    alter @icmfb[acmag] = 1
+    ac dec 20 100 10g
+    wrdata loop_cmfb_current.dat vcmfb#branch
+    alter @icmfb[acmag] = 0
 
-  * CMFB loop
-  alter @vcmfb[acmag] = 1
-  ac dec 20 100 10g
-  wrdata loop_{$case}_cmfb_voltage.dat v(xcore.xota.cmg) v(xcore.xota.cmc)
-  alter @vcmfb[acmag] = 0
-  alter @icmfb[acmag] = 1
-  ac dec 20 100 10g
-  wrdata loop_{$case}_cmfb_current.dat vcmfb#branch
-  alter @icmfb[acmag] = 0
-
-  * booster loops, each driven differentially and in common mode
-  foreach kind n p
-    foreach mode 180 0
-      alter @v{$kind}boostp[acmag] = 1
-      alter @v{$kind}boostn[acmag] = 1
-      alter @v{$kind}boostn[acphase] = $mode
-      ac dec 20 100 10g
-      wrdata loop_{$case}_{$kind}boost{$mode}_voltage.dat v(xcore.xota.g{$kind}p) v(xcore.xota.g{$kind}n) v(xcore.xota.{$kind}b_outp) v(xcore.xota.{$kind}b_outn)
-      alter @v{$kind}boostp[acmag] = 0
-      alter @v{$kind}boostn[acmag] = 0
-      alter @v{$kind}boostn[acphase] = 0
-      alter @i{$kind}boostp[acmag] = 1
-      alter @i{$kind}boostn[acmag] = 1
-      alter @i{$kind}boostn[acphase] = $mode
-      ac dec 20 100 10g
-      wrdata loop_{$case}_{$kind}boost{$mode}_current.dat v{$kind}boostp#branch v{$kind}boostn#branch
-      alter @i{$kind}boostp[acmag] = 0
-      alter @i{$kind}boostn[acmag] = 0
-      alter @i{$kind}boostn[acphase] = 0
+    * booster loops, each driven differentially and in common mode
+    foreach kind n p
+      foreach mode 180 0
+        alter @v{$kind}boostp[acmag] = 1
+        alter @v{$kind}boostn[acmag] = 1
+        alter @v{$kind}boostn[acphase] = $mode
+        ac dec 20 100 10g
+        wrdata loop_{$kind}boost{$mode}_voltage.dat v(xcore.xota.g{$kind}p) v(xcore.xota.g{$kind}n) v(xcore.xota.{$kind}b_outp) v(xcore.xota.{$kind}b_outn)
+        alter @v{$kind}boostp[acmag] = 0
+        alter @v{$kind}boostn[acmag] = 0
+        alter @v{$kind}boostn[acphase] = 0
+        alter @i{$kind}boostp[acmag] = 1
+        alter @i{$kind}boostn[acmag] = 1
+        alter @i{$kind}boostn[acphase] = $mode
+        ac dec 20 100 10g
+        wrdata loop_{$kind}boost{$mode}_current.dat v{$kind}boostp#branch v{$kind}boostn#branch
+        alter @i{$kind}boostp[acmag] = 0
+        alter @i{$kind}boostn[acmag] = 0
+        alter @i{$kind}boostn[acphase] = 0
+      end
     end
   end
 end

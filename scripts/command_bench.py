@@ -20,17 +20,19 @@ class Run:
         with open(os.path.join(self.folder, ".spiceinit"), "w") as text:
             text.write(SPICE_INIT)
 
-    def simulate(self, name):
-        path = os.path.join(self.folder, f"{name}.sp")
+    def simulate(self, name, label=None):
+        # label names the deck's copy and log where one deck runs more than once
+        label = label or name
+        path = os.path.join(self.folder, f"{label}.sp")
         with open(path, "w") as text:
             text.write(compose(f"benches/{name}.sp", self.header, self.netlist))
-        log = os.path.join(self.folder, f"{name}.log")
+        log = os.path.join(self.folder, f"{label}.log")
         with open(log, "w") as out:
             status = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=out,
                                     stderr=subprocess.STDOUT).returncode
         text = open(log).read()
         if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-            raise measure.MeasureError(f"the {name} deck failed, see {log}")
+            raise measure.MeasureError(f"the {label} deck failed, see {log}")
         return text
 
     def path(self, name):

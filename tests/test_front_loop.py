@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 sys.path.insert(0, os.path.dirname(__file__))
+import front_loop_bench as bench
 import front_loop_post as post
 import test_loop as model
 from sicapo_measure import MeasureError
@@ -84,3 +85,41 @@ def test_a_missing_sweep_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "loop_plus_pboost0_current.dat").unlink()
     with pytest.raises(MeasureError):
         figures(tmp_path, monkeypatch, capsys)
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_start_levels_keep_the_nodes_only():
+    levels = bench.start_levels(os.path.join(CASES, "front_loop_start.txt"), 0.8)
+    assert levels == {"above1": 1.8, "b1p": 5.000022e-01, "ibf": 7.121345e-01,
+                      "xcore.sp": 9.024955e-01, "xcore.xota.fp": 1.48553}
+
+
+def test_start_levels_reject_an_output_off_its_residue():
+    with pytest.raises(MeasureError):
+        bench.start_levels(os.path.join(CASES, "front_loop_start.txt"), -0.8)
+    with pytest.raises(MeasureError):
+        bench.start_levels(os.path.join(CASES, "front_loop_start.txt"), 0.4)
+
+
+def test_start_levels_reject_a_garbled_or_missing_file(tmp_path):
+    lines = open(os.path.join(CASES, "front_loop_start.txt")).read().splitlines()
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines[:3] + ["xcore.sn = nine"] + lines[3:]) + "\n")
+    with pytest.raises(MeasureError):
+        bench.start_levels(str(garbled), 0.8)
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(line for line in lines if not line.startswith("o1n")) + "\n")
+    with pytest.raises(MeasureError):
+        bench.start_levels(str(cut), 0.8)
+    with pytest.raises(MeasureError):
+        bench.start_levels(str(tmp_path / "absent.txt"), 0.8)
+
+
+def test_case_text_sets_the_pass_and_the_levels():
+    text = bench.case_text(-0.8, -1, False, True, {"xcore.sp": 0.9025})
+    assert text.splitlines() == [".param residue=-0.8 digit=-1 start=0 internal=1",
+                                 ".nodeset v(xcore.sp)=9.025000e-01"]
+    assert bench.case_text(1e-3, 1, True, False).splitlines() == [
+        ".param residue=0.001 digit=1 start=1 internal=0"]
