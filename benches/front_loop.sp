@@ -196,6 +196,12 @@ else
   + xcore.xota.gpp xcore.xota.gpn xcore.xota.pb_outp xcore.xota.pb_outn
   + vpboostp#branch vpboostn#branch
 
+  * Started at the first pass's levels, Newton stops within a relative tolerance of 1e-4
+  * at a point whose loop gain at zero residue reads 2 dB low. At 1e-6 the operating point
+  * and the figures no longer depend on the start. The first pass keeps 1e-4, because at
+  * 1e-6 it failed at ss_cold.
+  option reltol=1e-6
+
   * operating point, checked by the post script
   op
   let output_v = v(o1p) - v(o1n)

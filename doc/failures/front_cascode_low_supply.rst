@@ -16,16 +16,99 @@ cascode had none. Raising the reference alone did not help, because the booster'
 cascodes are biased from it and leave the booster's upper sources without headroom, so the
 CMFB ran out of range and the folding node fell further.
 
-A sizing that holds every corner at that residue was found on the operating point of the
-loop bench. Every device on the PMOS bias line is twice as wide, so the upper sources'
+A first sizing that held every corner at that residue was found on the operating point of
+the loop bench. Every device on the PMOS bias line is twice as wide, so the upper sources'
 saturation voltage falls to 0.13 V, and the booster's upper sources are 6% wider so that
 the CMFB's control current is centred. The CMFB's sensing and reference pairs are 16/0.5 um,
 and its control devices and diodes four times as wide, which brings the folding node within
 25 mV of its reference. The PMOS cascodes are 120 um wide, the booster's folding cascodes
-16 um, the diode that biases them 6 um, and the reference resistor 20 um long. The loop gain
-at 0.8 V is then 73.5 dB at ff_hot_low, 76.2 dB at ff_hot and 77.9 dB at ss_hot, and at
-least 79.1 dB at zero residue.
+16 um, the diode that biases them 6 um, and the reference resistor 20 um long. The loop
+bench's operating point did not converge with that sizing at tt and ss_cold for some
+residues, nor at ss_low_rc. The bench now starts each residue from a first pass with stage
+2 apart (failure note on the front-loop operating point at ss_low_rc), and converges with
+every sizing below.
 
-The loop bench's operating point does not converge with that sizing at tt and ss_cold for
-some residues, nor at ss_low_rc, where the committed design converges. The sizing is
-therefore not yet in the schematic.
+Attempts
+--------
+
+Each attempt was run with the front-loop bench of commit d79e01a, the sizing changed in the
+schematic only. The loop gain is the lower of the two residues of +-0.8 V, and the booster
+margin the worst of the four booster loops at zero and 0.8 V residue. That bench stopped
+its operating point at a relative tolerance of 1e-4 (failure note on the front-loop
+operating point at ss_low_rc), so these loop gains read about 0.2 dB low at +-0.8 V and up
+to 2.3 dB low at zero residue. The comparison between attempts holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Sizing
+     - ff_hot_low
+     - ff_hot
+     - ss_low_rc
+     - Worst booster margin
+   * - First sizing above
+     - 73.4 dB
+     - 76.1 dB
+     - 80.4 dB
+     - 42.4 deg at ss_low_rc, 44.8 deg at ff_cold
+   * - As the first, PMOS booster capacitors 12 um square, NMOS cascodes 24 um, both booster references 20% lower
+     - 71.5 dB
+     - 74.4 dB
+     - 78.0 dB
+     - 56.5 deg at ss_low_rc
+   * - As the second, references restored
+     - 74.2 dB
+     - 77.7 dB
+     - 80.6 dB
+     - 57.0 deg at ff_hot
+   * - As the third, PMOS cascodes 160/0.35 um
+     - 73.9 dB
+     - 76.6 dB
+     - 80.8 dB
+     - 58.8 deg at ff_hot
+   * - As the third, PMOS cascodes 160/0.5 um
+     - 77.0 dB
+     - 81.3 dB
+     - 83.4 dB
+     - 60.7 deg at ff_hot
+   * - As the third, PMOS cascodes 224/0.7 um
+     - 78.4 dB
+     - 82.6 dB
+     - 85.5 dB
+     - 66.5 deg at ff_hot
+   * - As the sixth, PMOS booster capacitors back to 9 um square
+     - 78.4 dB
+     - 82.6 dB
+     - 85.5 dB
+     - 59.5 deg at ff_hot
+   * - As the sixth, PMOS booster capacitors 6 um square
+     - 78.4 dB
+     - 82.6 dB
+     - 85.5 dB
+     - 51.0 deg at ff_hot
+
+The first sizing lost the PMOS booster's margin. The doubled current sources and the wider
+cascodes load the F node, whose pole came within reach of the booster's 140 MHz crossover.
+Larger booster capacitors restored the margin, but the references lowered in the same
+attempt cost 3 to 4 dB at every residue. BSIM gives the current sources and the bottom
+devices a saturation voltage of 0.13 and 0.17 V, yet with 57 to 60 mV above it their drain
+conductance doubled (58 to 105 uS for the current sources at ff_hot_low), so the
+references stay where the first sizing put them. A cascode bias diode of 12 um instead of
+6 um gained 0.7 dB at ff_hot with the 120/0.35 um cascodes and lost 0.7 dB at ff_hot_low
+with cascodes of 160/0.5 um, and was not kept.
+
+Width alone did not help the PMOS cascodes, whose 0.35 um low-threshold devices have an
+intrinsic gain of 4 to 15 at these currents. Made longer, they gain output resistance and
+need a larger gate-source voltage, which lowers the booster's output at the low side of the
+swing and leaves its folding cascodes 0.34 V instead of 0.15 V at ff_hot_low. The 224/0.7
+um cascodes add enough gate capacitance to the PMOS booster's output that its crossover fell
+to 56 to 70 MHz with 12 um capacitors, onto the main loop's own crossover, so the
+capacitors are back at 9 um, which puts it near 90 MHz with at least 59.5 deg.
+
+Fix
+---
+
+The schematic of commit 66e509b carries the first sizing with PMOS cascodes of 224/0.7 um,
+NMOS cascodes of 24 um and the booster references unchanged. Its figures at the crossing
+corners are in the crossings page.
