@@ -4,33 +4,30 @@ The sign-off corners pair slow devices with cold, low supply and high passives, 
 devices with hot, high supply and low passives. The crossings below take the other pairings
 that the specification's ranges allow. Each block's shortest bench was run once at each of
 them, outside CI, by the make target crossings, which also writes the tables below from the
-runs' figures. The front loop's run at ss_low_rc gave no figure, so its table was written by
-the same script without that run, and `make crossings` fails until the case is mended. The corners, named for their pairing (ss_hot is slow devices hot, ff_hot_low
+runs' figures. The corners, named for their pairing (ss_hot is slow devices hot, ff_hot_low
 fast devices hot at the low supply, ss_low_rc slow devices with low passives), are defined
 in `sim/crossing_corners.toml`.
 
 ## What the crossings found
 
-The first runs at the crossings missed four rows. Three were mended at their cause, and the
-tables below come from runs made after those repairs. The front loop's gain at ff_hot_low is
-still missed and stands in `signoff/pending`.
+The first runs at the crossings missed four rows, and one bench gave no figures at one
+corner. Each was mended at its cause, and the tables below come from runs made after those
+repairs.
 
 | Corner | Row | First figure | Cause | Repair |
 |---|---|---|---|---|
 | ss_cold_high | bias_startup | 3.5 us | trapezoidal ringing on the sensed currents kept them outside the settling band | the bias bench integrates with Gear's method |
 | ss_hot | stage loop rows | no value | the loop bench's operating point held the reference in its zero-current state | the stage-loop bench starts the reference's nodes where the bias bench does, and stops when an op-amp is unbiased |
 | ff_hot_low | stage_loop_gain | 55.6 dB | the PMOS cascode of the stage op-amp had too little headroom at 1.71 V | a wider, longer cascode bias diode |
-| ff_hot_low | loop_gain | 65.5 dB | the PMOS cascode of the front op-amp leaves saturation at a residue of 0.8 V at 1.71 V | none yet, listed in `signoff/pending` |
+| ff_hot_low | loop_gain | 65.5 dB | the PMOS cascode of the front op-amp leaves saturation at a residue of 0.8 V at 1.71 V | wider current sources and PMOS bias line, PMOS cascodes of 224/0.7 um, NMOS cascodes of 24 um and a resized PMOS booster |
+| ss_low_rc | front loop rows | no value | after the stage op-amp's repair the operating point at a residue of 1 mV failed gmin and source stepping | the front-loop bench starts each residue from a first pass with stage 2 apart |
 
-The failure notes in `doc/failures/` give each case in full. After the stage op-amp's
-repair the front-loop bench no longer finished at ss_low_rc within its 10 minutes. Its
-operating point at a residue of 1 mV fails gmin and source stepping there, while those at
-+-0.8 V converge, so the loop rows have no figure at that corner. This case stands in
-`signoff/pending` as well.
+The failure notes in `doc/failures/` give each case in full. The front-loop bench now
+finishes at every corner in under a minute. The stage op-amp's loop gain still has the least
+margin, 0.8 dB at ff_hot_low in the networks of stages 4 and 7, and no sizing that was tried
+raised it without losing phase margin in stage 7.
 
-The tables below come from `make crossings` runs on commit d5fe8a9 for the bias, stage-loop,
-sampling, plates, thresholds and mismatch benches and on commit 3e21c83 for the front loop
-and the front core, which differ only in documents from d5fe8a9.
+The tables below come from `make crossings` runs on commit 034a781.
 
 ## Converter blocks
 
@@ -42,10 +39,10 @@ Configuration crossings:
 
 | Row | Limit | Unit | ss_hot | ss_cold_high | ff_cold | ff_hot_low | ss_low_rc | ff_high_rc | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| loop_gain | at least 72 | dB | 73.5 | 85.6 | 83.4 | 65.5 |  | 79.4 | -6.46 | schematic | missed at ff_hot_low |
-| front_phase_margin | at least 60 | deg | 95.7 | 91.7 | 89.1 | 89.6 |  | 89.7 | 29.1 | schematic | met |
-| front_cm_phase_margin | at least 45 | deg | 100 | 93.2 | 90.7 | 94.6 |  | 91.4 | 45.7 | schematic | met |
-| booster_phase_margin | at least 45 | deg | 63.5 | 62.2 | 57.7 | 60.5 |  | 65.4 | 12.7 | schematic | met |
+| loop_gain | at least 72 | dB | 82.3 | 89.5 | 88.2 | 78.5 | 85.6 | 86.7 | 6.51 | schematic | met |
+| front_phase_margin | at least 60 | deg | 87.3 | 85.4 | 79.1 | 77.6 | 77.9 | 81.6 | 17.6 | schematic | met |
+| front_cm_phase_margin | at least 45 | deg | 99.5 | 93.3 | 91.4 | 94.9 | 99.9 | 91.6 | 46.4 | schematic | met |
+| booster_phase_margin | at least 45 | deg | 63.1 | 62.6 | 59.8 | 59.6 | 60.2 | 63 | 14.6 | schematic | met |
 | stage_phase_margin | at least 60 | deg | 66.8 | 70.6 | 65.8 | 61.9 | 65.8 | 64.3 | 1.92 | schematic | met |
 | stage_cm_phase_margin | at least 45 | deg | 81.6 | 80 | 85 | 86.6 | 82.5 | 81.4 | 35 | schematic | met |
 | vcm_phase_margin | at least 45 | deg | 99.3 | 97 | 95.2 | 97.9 | 95.7 | 98.9 | 50.2 | schematic | met |
@@ -53,7 +50,7 @@ Configuration crossings:
 | stage_loop_gain | at least 58 | dB | 60.5 | 59.5 | 59 | 58.8 | 59 | 60.1 | 0.791 | schematic | met |
 | bias_front_current | at least 14.5 and at most 27.3 | uA | 19.3 | 15 | 20.3 | 25.7 | 21.5 | 17.2 | 0.541 | schematic | met |
 | bias_stage_current | at least 7.2 and at most 13.7 | uA | 9.63 | 7.51 | 10.2 | 12.8 | 10.7 | 8.61 | 0.309 | schematic | met |
-| sampling_skew | at least -20 and at most 20 | mV | -2.28 | 0.701 | 0.13 | 0.228 | -0.348 | -0.525 | 17.7 | schematic | met |
+| sampling_skew | at least -20 and at most 20 | mV | -2.74 | 0.997 | 0.112 | 0.237 | -0.341 | -0.507 | 17.3 | schematic | met |
 | plate_reset | at most 1 | mV | 0.158 | 0.167 | 0.0101 | 0.0197 | 0.063 | 0.0301 | 0.833 | schematic | met |
 | threshold_settling | at most 3 | mV | 1.41 | 1.58 | 1.35 | 1.86 | 1.78 | 2.64 | 0.363 | schematic | met |
 <!-- end of results table -->
@@ -68,5 +65,5 @@ in `build/crossings/`, are all inside the rows' limits.
 |---|---|---|---|---|---|---|---|
 | flash trip error (mV) | at most 80 | 1.5 | 1.5 | 1.5 | 1.5 | 4.5 | 1.5 |
 | stage trip error (mV) | at most 200 | 1.74 | 0.56 | 0.01 | 0.45 | 0.75 | 0.31 |
-| front gain error (%) | -0.2 to 0.2 | -0.046 | -0.038 | -0.046 | -0.050 | -0.045 | -0.044 |
-| front offset (mV) | -15 to 15 | -0.10 | -0.15 | -0.23 | -0.23 | -0.20 | -0.17 |
+| front gain error (%) | -0.2 to 0.2 | -0.044 | -0.042 | -0.044 | -0.042 | -0.044 | -0.042 |
+| front offset (mV) | -15 to 15 | -0.08 | -0.17 | -0.26 | -0.25 | -0.23 | -0.19 |
