@@ -58,9 +58,20 @@ corners and the six crossings, with the sizing changed in the schematic only.
    * - PMOS cascodes 96/1.75 um, input pair 10/0.6 um
      - 59.3 dB at ff_hot_low
      - 58.4 deg at ff_hot
+   * - Committed op-amp, 50 fF MIM load on each output
+     - 58.8 dB at ff_hot_low
+     - 64.3 deg at ff_hot
+   * - PMOS cascodes 128/2 um, 50 fF on each output
+     - 61.0 dB at ff_hot_low
+     - 51.1 deg at ff_hot
+   * - PMOS cascodes 128/2 um, 100 fF on each output
+     - 61.0 dB at ff_hot_low
+     - 54.2 deg at ff_hot
 
 A longer PMOS cascode gains up to 2.2 dB everywhere and costs 7 to 14 deg in stage 7, and a
-narrower input pair gives back 3 to 5 deg but takes the gain of stage 2 down with it. The
-committed sizing is kept. A margin of 2 dB needs more gain from the PMOS half without more
+narrower input pair gives back 3 to 5 deg but takes the gain of stage 2 down with it. A
+load capacitor inside the op-amp slows the lightly loaded stage 7 most and gives it back 3
+to 7 deg, but with the longer cascode stage 3 then falls to 55 deg as well, and every stage
+settles more slowly. The committed sizing is kept. A margin of 2 dB needs more gain from the PMOS half without more
 capacitance on the folding node, for example a gain-boosted PMOS cascode, or more current in
 the half-current stages, which is a change of the bias cell.
