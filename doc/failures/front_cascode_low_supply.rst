@@ -111,4 +111,38 @@ Fix
 
 The schematic of commit 66e509b carries the first sizing with PMOS cascodes of 224/0.7 um,
 NMOS cascodes of 24 um and the booster references unchanged. Its figures at the crossing
-corners are in the crossings page.
+corners are in the crossings page. The rows that the larger op-amp could move were run
+again on that schematic, each at the corners named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - loop_gain (bench of commit 034a781)
+     - 87.0 dB
+     - 87.8 dB
+     - 82.9 dB
+   * - residue_error, drawn core (whole front_core run, SIGNOFF PASS)
+     - 0.355 mV
+     - 0.290 mV
+     - 0.430 mV
+   * - residue_error, schematic
+     - not run
+     - 0.307 mV
+     - 0.445 mV
+   * - conversion
+     - not run
+     - 0.48 LSB
+     - not run
+   * - front_gain_error, worst of 3 samples
+     - -0.072%
+     - -0.097%
+     - -0.076%
+   * - front_offset, worst of 3 samples
+     - 2.76 mV
+     - 2.74 mV
+     - 2.84 mV
