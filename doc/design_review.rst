@@ -284,3 +284,31 @@ of a whole run, found five more cases and several lesser ones.
        run.
      - Wake-up swing bench, rows ``valid_codes_swing`` and ``wakeup_swing_late_codes``, at
        every corner. Run in CI.
+   * - 28
+     - The MIM array was common-centroid only between the P and N sides. Within a side, Cf
+       and each DAC unit sat at single, different positions, so a linear gradient g across
+       the array gave a gain error of about +0.5 g and an error of about g on the C2 and C3
+       steps, of the same sign on both sides.
+     - serious
+     - Each 250 fF capacitor is two 11 x 5.5 um parts placed point-symmetrically about the
+       array centre, in a checkerboard of P and N parts inside the dummy ring. The layout
+       script prints each capacitor's centroid offset, and ``doc/front_core_layout.rst``
+       gives them. Failure note ``front_array_gradient``.
+     - ``make layout`` prints the offsets. DRC, LVS and ``core_residue`` in the front core's
+       configuration, and the residue bench. Run in CI.
+   * - 29
+     - Lesser findings: the model's kT/C counted only the four nominal MIM units of a side;
+       the datasheet did not say that VCM floats in power-down; the model's characterisation
+       page did not say that stages 2 to 7 share one characterisation; the sampling skew was
+       measured at zero crossings only, while the outer flash comparators decide at
+       +-0.5 V; ``front_core.spice`` opened by summarising itself, and several decks explained
+       in paragraphs what a label would say.
+     - minor
+     - kT/C takes each summing node's whole capacitance from the simulated netlist and its
+       operating point (``doc/model_characterisation.rst``). The datasheet says that VCM is
+       held only by its decoupling in power-down. The page says that stages 2 to 7 share one
+       characterisation and draw only their capacitor ratios. The sampling bench also passes
+       a sine through +-0.5 V at its slope there, and the row takes the worst skew (failure
+       note ``sampling_skew_outer_thresholds``). The comments were shortened.
+     - Model bench, rows ``sndr`` and ``sndr_typical``, and sampling bench, row
+       ``sampling_skew`` with the planted fault ``flash_reset_width``. Run in CI.
