@@ -157,7 +157,7 @@ A sample taken on a falling CLK edge appears on D after the fifth rising edge th
 | ota_stage | `xschem/ota_stage.sch` | folded cascode with switched-capacitor CMFB, full or half bias from its IBIAS |
 | comparator | `xschem/comparator.sch` | dynamic latch with kick-back isolation and SR output latch |
 | bias | `xschem/bias.sch` | constant-gm reference with start-up and power-down, VCM buffer, PRE |
-| front_core | `spice/front_core.spice`, `layout/front_core.tcl` | stage-1 MDAC core with eight 250 fF MIM units, their switches and ota_front, drawn |
+| front_core | `spice/front_core.spice`, `layout/front_core.tcl` | stage-1 MDAC core with eight 250 fF MIM capacitors, each drawn as two parts point-symmetric about the array centre, their switches and ota_front, drawn |
 | front_mdac | `spice/front_mdac.spice` | front_core with a bootstrapped switch for each unit |
 | flash_front | `spice/flash_front.spice` | stage-1 flash with its threshold capacitors |
 | stage_cell | `spice/stage_cell.spice` | 1.5-bit stage, unit capacitor a parameter |
@@ -213,7 +213,7 @@ Each run takes one core.
 | thresholds | stage-1 flash and a stage cell, trip points by bisection, three mismatch samples a corner |
 | mdac_mismatch | stage-1 MDAC loaded by stage 2, gain error and offset, three mismatch samples a corner |
 | plates | plate reset and threshold settling of the three comparator networks, input alternating ±0.8 V |
-| sampling | stage-1 flash and MDAC sampling a full-scale sine at half the clock rate |
+| sampling | stage-1 flash and MDAC sampling a full-scale sine at half the clock rate through zero and through ±0.5 V, where the outer comparators decide |
 | front_loop | schematic front core fed from the bias cell and loaded by stage 2, loop probes at three residues |
 | stage_loop | ota_stage in the networks of stages 2, 3, 4 to 6 and 7 |
 | bias | bias cell start-up and VCM buffer loop |
