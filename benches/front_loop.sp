@@ -265,5 +265,6 @@ else
     end
   end
 end
+rusage time
 .endc
 .end

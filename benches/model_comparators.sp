@@ -191,5 +191,6 @@ while k < 3
   echo "last_bracket $&k $&bound_low $&bound_high"
   let k = k + 1
 end
+rusage time
 .endc
 .end

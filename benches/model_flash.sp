@@ -158,5 +158,6 @@ end
 wrdata model_flash.dat v(inp) v(inn) v(ph1e) v(ph2e)
 + v(xflash.xs1.tn) v(xflash.xs1.tp) v(xflash.xs2.tn) v(xflash.xs2.tp) v(xflash.xs3.tn) v(xflash.xs3.tp)
 + v(xflash.xs4.tn) v(xflash.xs4.tp) v(xflash.xs5.tn) v(xflash.xs5.tp) v(xflash.xs6.tn) v(xflash.xs6.tp)
+rusage time
 .endc
 .end

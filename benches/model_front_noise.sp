@@ -117,5 +117,6 @@ echo "front_output_noise $&total"
 * operating point, which source stepping finds at ff_hot, and the noise is then a fifth.
 let bias = @m.xbias.xmocf.msky130_fd_pr__pfet_01v8[id]
 echo "front_bias_current $&bias"
+rusage time
 .endc
 .end

@@ -62,5 +62,6 @@ save v(inp) v(inn) v(ph1e) v(ph2e) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n)
 run
 wrdata model_residue.dat v(inp) v(inn) v(ph1e) v(ph2e) v(o1p) v(o1n) v(o2p) v(o2n)
 + v(o3p) v(o3n) v(q2h) v(q2l) v(q3h) v(q3l)
+rusage time
 .endc
 .end

@@ -95,5 +95,6 @@ echo "poly_output_noise $&total"
 echo "mim_area_cap $&mim_area_cap"
 echo "mim_side_bias $&mim_side_bias"
 echo "mim_mismatch $&mim_mismatch"
+rusage time
 .endc
 .end

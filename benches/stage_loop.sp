@@ -225,5 +225,6 @@ foreach case 2 3 4 7
   let margin = dc$case
   echo "dc_gain_stage{$case}_db = $&margin"
 end
+rusage time
 .endc
 .end

@@ -57,9 +57,13 @@ def bench_runs(spec_folder):
     return benches
 
 
+def minutes(value):
+    return "under 0.1" if value < 0.05 else f"{value:.1f}"
+
+
 def span(values):
-    low, high = min(values), max(values)
-    return f"{low:.1f}" if f"{low:.1f}" == f"{high:.1f}" else f"{low:.1f} to {high:.1f}"
+    low, high = minutes(min(values)), minutes(max(values))
+    return low if low == high else f"{low} to {high}"
 
 
 def table(spec_folders, wall_file):
