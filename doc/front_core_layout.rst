@@ -93,7 +93,8 @@ centre, so a linear gradient across the array changes every capacitor alike and 
 gain and the DAC steps unchanged. The feedback capacitors take the four positions next to
 the centre.
 
-The kit's MIM model adds a perimeter term to the area term, so at tt each part is 126.4 fF
+The kit's MIM model adds a bias to each side's length before it takes the area, which acts
+as a perimeter term, so at tt each part is 126.4 fF
 and each capacitor 252.9 fF, against 249.2 fF for one 11 um square. All eight capacitors
 change alike, and their ratios hold.
 
