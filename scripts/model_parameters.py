@@ -413,15 +413,19 @@ def bracket(log, kind, index):
 
 
 def printed_number(log, name):
-    found = re.findall(rf"^{name} (\S+)\s*$", log, re.MULTILINE)
+    return single_number(log, rf"^{name} (\S+)\s*$", name, "printed")
+
+
+def single_number(log, pattern, name, verb, flags=0):
+    found = re.findall(pattern, log, re.MULTILINE | flags)
     if len(found) != 1:
-        raise measure.MeasureError(f"the run printed {name} {len(found)} times")
+        raise measure.MeasureError(f"the run {verb} {name} {len(found)} times")
     try:
         value = float(found[0])
     except ValueError as error:
-        raise measure.MeasureError(f"the run printed {name} as {found[0]}") from error
+        raise measure.MeasureError(f"the run {verb} {name} as {found[0]}") from error
     if not math.isfinite(value):
-        raise measure.MeasureError(f"the run printed {name} as {found[0]}")
+        raise measure.MeasureError(f"the run {verb} {name} as {found[0]}")
     return value
 
 
@@ -558,16 +562,7 @@ def node_capacitances(log, nodes, unit_count):
 
 
 def measured_number(log, name):
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise measure.MeasureError(f"the run measured {name} {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise measure.MeasureError(f"the run measured {name} as {found[0]}") from error
-    if not math.isfinite(value):
-        raise measure.MeasureError(f"the run measured {name} as {found[0]}")
-    return value
+    return single_number(log, rf"^\s*{name}\s*=\s*(\S+)", name, "measured", re.IGNORECASE)
 
 
 def noise_parameters(log, parameters, capacitances, stage_side, half_side, kelvin):
