@@ -51,7 +51,7 @@ doc/front_core_layout.png: scripts/layout_plot.py build/layout/front_core.gds
 # The datasheet's curves come from the run folders of a whole run of the converter's
 # configuration, each bench at the corner or mismatch sample named here.
 RUN ?= build/signoff/sicapo/spec
-SPECTRUM_RUN ?= ff_hot_sample_1
+SPECTRUM_RUN ?= ff_hot_sample_2
 RESIDUE_RUN ?= ss_cold
 WAKEUP_RUN ?= ss_cold
 
@@ -62,8 +62,8 @@ datasheet-plots:
 
 # DNL and INL from the model on a 2^17-point sine histogram, with the parameters that one
 # mismatch sample of the model bench simulated, and that sample's seed.
-HISTOGRAM_RUN ?= ff_hot_sample_1
-HISTOGRAM_SEED ?= 1
+HISTOGRAM_RUN ?= ff_hot_sample_2
+HISTOGRAM_SEED ?= 2
 
 histogram:
 	@mkdir -p build/histogram

@@ -96,7 +96,7 @@ def table(config, values, corners=None, only_run=False):
         if not margins:
             status = "not run"
         elif row.get("stretch"):
-            status = "stretch, printed only"
+            status = "stretch, missed at " + ", ".join(missed) + ", printed only" if missed else "stretch, printed only"
         elif missed:
             status = "missed at " + ", ".join(missed)
         else:

@@ -21,7 +21,7 @@ def lines_of(text):
 
 def test_rows_come_in_file_order_with_the_included_ones_first():
     rows, corners = results_table.rows_and_corners(f"{CASES}/project.toml")
-    assert [row["name"] for row in rows] == ["gain", "error", "sndr", "skew"]
+    assert [row["name"] for row in rows] == ["gain", "error", "sndr", "skew", "wake"]
     assert corners == ["tt", "ss_cold"]
 
 
@@ -30,6 +30,11 @@ def test_a_row_missed_at_either_corner_says_where():
     assert lines["gain"].endswith("| schematic | missed at ss_cold |")
     assert lines["error"].endswith("| extracted | missed at tt |")
     assert "| 84.9 | 71.5 |" in lines["gain"]
+
+
+def test_a_stretch_row_says_where_it_is_missed_and_gates_nothing():
+    lines = lines_of(results_table.table(f"{CASES}/project.toml", results_table.read_values(f"{CASES}/values.csv")))
+    assert lines["wake"].endswith("| schematic | stretch, missed at ss_cold, printed only |")
 
 
 def test_a_row_with_both_bounds_is_met_inside_them():
@@ -68,7 +73,7 @@ def test_crossings_keep_their_own_corners_and_the_rows_that_ran():
     values = results_table.read_values(f"{CASES}/values.csv")
     lines = lines_of(results_table.table(f"{CASES}/project.toml", values, ["ss_cold"], only_run=True))
     assert "tt" not in lines["Row"]
-    assert set(lines) == {"Row", "gain", "error", "skew"}
+    assert set(lines) == {"Row", "gain", "error", "skew", "wake"}
     assert lines["gain"].endswith("| missed at ss_cold |")
     assert lines["error"].endswith("| met |")
 

@@ -6,3 +6,10 @@ figure = "sampling.skew_mv"
 min = -20
 max = 20
 unit = "mV"
+
+[[spec]]
+name = "wake"
+figure = "wakeup.wake_us"
+max = 1
+unit = "us"
+stretch = true

@@ -22,7 +22,7 @@ datasheet is `doc/datasheet.md`.
 
 The tables below are written by `scripts/results_table.py` (`make tables` after a whole
 run) from the figures of the whole runs of both configurations that `.ci/run` made on a clean
-clone of commit b11e3ec on 2026-12-21. A row is judged at every corner unless the
+clone of commit d81546f on 2026-12-21. A row is judged at every corner unless the
 specification names fewer, and a row with mismatch samples shows its worst sample at each
 corner. The logic and flow rows are judged once, and signoff names their netlists
 configured. The margin is
@@ -38,20 +38,20 @@ Configuration sicapo:
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| sndr | at least 56 | dB | 59.5 | 59.3 | 59.2 | 3.24 | model on schematic blocks, worst of 3 samples | met |
-| sfdr | at least 72 | dB | 74.2 | 78.3 | 73.2 | 1.17 | model on schematic blocks | stretch, printed only |
-| conversion_typical | at most 2 | LSB | 0.553 |  |  | 1.45 | schematic | met |
-| conversion | at most 2 | LSB | 0.553 | 0.61 | 0.506 | 1.39 | schematic | met |
-| model_agreement | at most 2 | dB | 0.427 | 0 | 0 | 1.57 | schematic | met |
-| power | at most 11 | mW | 3.02 |  |  | 7.98 | schematic | met |
+| sndr | at least 56 | dB | 59.6 | 59.4 | 59.2 | 3.18 | model on schematic blocks, worst of 3 samples | met |
+| sfdr | at least 72 | dB | 81.2 | 81.9 | 78.2 | 6.18 | model on schematic blocks | stretch, printed only |
+| conversion_typical | at most 2 | LSB | 0.524 |  |  | 1.48 | schematic | met |
+| conversion | at most 2 | LSB | 0.524 | 0.439 | 0.552 | 1.45 | schematic | met |
+| model_agreement | at most 2 | dB | 1.39 | 0 | 1.39 | 0.609 | schematic | met |
+| power | at most 11 | mW | 3.01 |  |  | 7.99 | schematic | met |
 | wakeup | at most 2 | us | 0.651 | 0.651 | 0.651 | 1.35 | schematic | met |
 | wakeup_fast | at most 1 | us | 0.651 | 0.651 | 0.651 | 0.349 | schematic | stretch, printed only |
-| powerdown_current | at most 5 | uA |  |  | 0.556 | 4.44 | schematic | met |
-| residue_error | at most 0.8 | mV | 0.354 | 0.298 | 0.443 | 0.357 | schematic | met |
-| loop_gain | at least 72 | dB | 81.5 | 82.6 | 73.4 | 1.45 | schematic | met |
-| front_phase_margin | at least 60 | deg | 91 | 100 | 88.7 | 28.7 | schematic | met |
-| front_cm_phase_margin | at least 45 | deg | 93.7 | 100 | 92.4 | 47.4 | schematic | met |
-| booster_phase_margin | at least 45 | deg | 60.7 | 62.2 | 61.4 | 15.7 | schematic | met |
+| powerdown_current | at most 5 | uA |  |  | 0.557 | 4.44 | schematic | met |
+| residue_error | at most 0.8 | mV | 0.212 | 0.208 | 0.265 | 0.535 | schematic | met |
+| loop_gain | at least 72 | dB | 87 | 87.9 | 82.9 | 10.9 | schematic | met |
+| front_phase_margin | at least 60 | deg | 81.9 | 88.4 | 76.6 | 16.6 | schematic | met |
+| front_cm_phase_margin | at least 45 | deg | 93.8 | 100 | 92.8 | 47.8 | schematic | met |
+| booster_phase_margin | at least 45 | deg | 61.2 | 63.6 | 59.5 | 14.5 | schematic | met |
 | stage_phase_margin | at least 60 | deg | 66.4 | 66.5 | 61.4 | 1.41 | schematic | met |
 | stage_cm_phase_margin | at least 45 | deg | 83.1 | 78.7 | 87.3 | 33.7 | schematic | met |
 | vcm_phase_margin | at least 45 | deg | 97.1 | 97.2 | 97.2 | 52.1 | schematic | met |
@@ -63,16 +63,18 @@ Configuration sicapo:
 | flow_violations | at most 0 | count | 0 |  |  | 0 | configured | met |
 | threshold_digits | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | wakeup_late_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
-| wakeup_swing | at most 2 | us | 1.05 | 1.45 | 0.851 | 0.549 | schematic | met |
+| wakeup_swing | at most 2 | us | 1.08 | 1.28 | 0.876 | 0.724 | schematic | met |
+| wakeup_swing_fast | at most 1 | us | 1.08 | 1.28 | 0.876 | -0.276 | schematic | stretch, missed at tt, ss_cold, printed only |
 | wakeup_swing_late_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | valid_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | valid_codes_swing | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
+| sndr_typical | at least 56 | dB | 60.2 |  |  | 4.23 | model on schematic blocks | met |
 | stage_loop_gain | at least 58 | dB | 59.9 | 59.2 | 59.6 | 1.16 | schematic | met |
 | bias_front_current | at least 14.5 and at most 27.3 | uA | 19.4 | 14.6 | 27.3 | 0.0308 | schematic | met |
 | bias_stage_current | at least 7.2 and at most 13.7 | uA | 9.71 | 7.29 | 13.6 | 0.0515 | schematic | met |
-| front_gain_error | at least -0.2 and at most 0.2 | % | -0.0653 | -0.105 | -0.0759 | 0.0952 | schematic, worst of 3 samples | met |
-| front_offset | at least -15 and at most 15 | mV | -4.75 | -4.59 | -4.85 | 10.1 | schematic, worst of 3 samples | met |
-| sampling_skew | at least -20 and at most 20 | mV | -0.368 | -2.81 | 0.101 | 17.2 | schematic | met |
+| front_gain_error | at least -0.2 and at most 0.2 | % | -0.0633 | -0.0985 | -0.0693 | 0.102 | schematic, worst of 3 samples | met |
+| front_offset | at least -15 and at most 15 | mV | -2.36 | -2.23 | -2.58 | 12.4 | schematic, worst of 3 samples | met |
+| sampling_skew | at least -20 and at most 20 | mV | -0.401 | -2.98 | 0.185 | 17 | schematic | met |
 | plate_reset | at most 1 | mV | 0.0991 | 0.201 | 0.0175 | 0.799 | schematic | met |
 | threshold_settling | at most 3 | mV | 1.77 | 1.98 | 1 | 1.02 | schematic | met |
 | flash_trip_error | at most 80 | mV | 25.5 | 22.5 | 31.5 | 48.5 | schematic, worst of 3 samples | met |
@@ -82,7 +84,7 @@ Configuration front_core:
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| residue_error | at most 0.8 | mV | 0.35 | 0.283 | 0.431 | 0.369 | layout | met |
+| residue_error | at most 0.8 | mV | 0.202 | 0.18 | 0.244 | 0.556 | layout | met |
 <!-- end of results table -->
 
 The SNDR and SFDR rows come from the real-number model, with parameters simulated in the
@@ -127,8 +129,8 @@ and code, then the figures:
 `make bench BENCH=residue CORNER=ss_cold` runs any bench at one corner, `make mc BENCH=thresholds
 CORNER=tt` its mismatch samples, and `make -j8 crossings` the short benches at the corner
 crossings. After a whole run, `make datasheet-plots` and `make histogram` draw the
-datasheet's curves from its run folders, and `make tables` writes the results tables of this
-file and of the datasheet. The rows that are not met yet, and the parts not built yet, are listed with their
+datasheet's curves from its run folders with Python's matplotlib, and `make tables` writes
+the results tables and the bench times of this file and the results table of the datasheet. The rows that are not met yet, and the parts not built yet, are listed with their
 reasons in `signoff/pending`.
 
 ## Ports
@@ -229,6 +231,26 @@ benches, which run no ngspice, are timed from their run folders. The wall time i
 the README's test command in `.ci/run`.
 
 <!-- bench times, generated by scripts/bench_times.py; do not edit by hand -->
+| Configuration | Bench | Runs | CPU minutes a run |
+|---|---|---|---|
+| sicapo | bias | 3 | under 0.1 |
+| sicapo | converter | 3 | 8.4 to 9.5 |
+| sicapo | flow | 1 | 2.7 (wall) |
+| sicapo | front_loop | 3 | 0.3 to 0.4 |
+| sicapo | logic | 1 | under 0.1 (wall) |
+| sicapo | mdac_mismatch | 9 | 0.6 to 1.0 |
+| sicapo | model | 12 | 2.1 to 3.2 |
+| sicapo | plates | 3 | 1.3 to 1.4 |
+| sicapo | powerdown | 1 | 7.0 |
+| sicapo | residue | 3 | 6.3 to 7.0 |
+| sicapo | sampling | 3 | 1.3 to 1.5 |
+| sicapo | stage_loop | 3 | under 0.1 |
+| sicapo | thresholds | 9 | 2.3 to 3.4 |
+| sicapo | wakeup | 3 | 3.4 to 4.0 |
+| sicapo | wakeup_swing | 3 | 3.5 to 4.1 |
+| front_core | core_residue | 3 | 1.1 to 1.4 |
+
+The whole run took 24.0 minutes of wall time, and the sign-off runs above 159 CPU minutes.
 <!-- end of bench times -->
 
 Noise is not simulated in any transient bench, because ngspice's devices are silent there.

@@ -94,13 +94,15 @@ At ss_cold the analog wake-up is set by the bias generator's preset time. PRE ho
 CMFB capacitor at its preset level until a ramp capacitor, charged by a fraction of the
 reference current, crosses an inverter's threshold. Both the capacitor and the resistor that
 sets the current are high at ss_cold, so PRE falls 0.83 us after the release there, against
-0.62 us at tt. The first sample taken after PRE falls is coded within 1 LSB, and it
-leaves the output register 4.5 periods later, so the wake-up is the preset time, up to one
-period to the next sample, and the latency: 1.38 us at ss_cold with PD released while CLK is
-high. These figures come from a run of the wakeup_swing deck at ss_cold on commit da0cf42
-that saved PRE and the stage outputs as well. In that run the output common mode of stage 2
-was still 0.25 V below VCM at the first good sample and rose over the following
-microseconds, which the differential residues reject.
+0.62 us at tt. No code comes within 1 LSB while PRE is high, so the wake-up is the preset
+time, the wait for a sampling edge and the latency of 4.5 periods. In a run of the
+wakeup_swing deck at ss_cold on commit da0cf42 that saved PRE and the stage outputs as well,
+the first sample taken after PRE fell was the first within 1 LSB, and the wake-up was
+1.38 us. With the front op-amp resized for headroom (the run named below) the sample taken
+6 ns before PRE falls is within 1 LSB as well, and the wake-up is 1.28 us at ss_cold and
+1.08 us at tt. In the da0cf42 run the output common mode of stage 2 was still 0.25 V below
+VCM at the first good sample and rose over the following microseconds, which the
+differential residues reject.
 
 ## Electrical characteristics
 
@@ -115,7 +117,7 @@ side, the clock through 50 Ω with 100 ps edges, and the references and supplies
 | ff_hot | fast | 1.89 V | 85 °C | low |
 
 The table below is written by `scripts/results_table.py` (`make tables`) from the figures of
-the whole run of `.ci/run` on a clean clone of commit b11e3ec on 2026-12-21. Each row is
+the whole run of `.ci/run` on a clean clone of commit d81546f on 2026-12-21. Each row is
 judged at every corner unless the specification names fewer, and the margin is the worst
 distance inside the limit over the corners.
 
@@ -124,20 +126,20 @@ Configuration sicapo:
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| sndr | at least 56 | dB | 59.5 | 59.3 | 59.2 | 3.24 | model on schematic blocks, worst of 3 samples | met |
-| sfdr | at least 72 | dB | 74.2 | 78.3 | 73.2 | 1.17 | model on schematic blocks | stretch, printed only |
-| conversion_typical | at most 2 | LSB | 0.553 |  |  | 1.45 | schematic | met |
-| conversion | at most 2 | LSB | 0.553 | 0.61 | 0.506 | 1.39 | schematic | met |
-| model_agreement | at most 2 | dB | 0.427 | 0 | 0 | 1.57 | schematic | met |
-| power | at most 11 | mW | 3.02 |  |  | 7.98 | schematic | met |
+| sndr | at least 56 | dB | 59.6 | 59.4 | 59.2 | 3.18 | model on schematic blocks, worst of 3 samples | met |
+| sfdr | at least 72 | dB | 81.2 | 81.9 | 78.2 | 6.18 | model on schematic blocks | stretch, printed only |
+| conversion_typical | at most 2 | LSB | 0.524 |  |  | 1.48 | schematic | met |
+| conversion | at most 2 | LSB | 0.524 | 0.439 | 0.552 | 1.45 | schematic | met |
+| model_agreement | at most 2 | dB | 1.39 | 0 | 1.39 | 0.609 | schematic | met |
+| power | at most 11 | mW | 3.01 |  |  | 7.99 | schematic | met |
 | wakeup | at most 2 | us | 0.651 | 0.651 | 0.651 | 1.35 | schematic | met |
 | wakeup_fast | at most 1 | us | 0.651 | 0.651 | 0.651 | 0.349 | schematic | stretch, printed only |
-| powerdown_current | at most 5 | uA |  |  | 0.556 | 4.44 | schematic | met |
-| residue_error | at most 0.8 | mV | 0.354 | 0.298 | 0.443 | 0.357 | schematic | met |
-| loop_gain | at least 72 | dB | 81.5 | 82.6 | 73.4 | 1.45 | schematic | met |
-| front_phase_margin | at least 60 | deg | 91 | 100 | 88.7 | 28.7 | schematic | met |
-| front_cm_phase_margin | at least 45 | deg | 93.7 | 100 | 92.4 | 47.4 | schematic | met |
-| booster_phase_margin | at least 45 | deg | 60.7 | 62.2 | 61.4 | 15.7 | schematic | met |
+| powerdown_current | at most 5 | uA |  |  | 0.557 | 4.44 | schematic | met |
+| residue_error | at most 0.8 | mV | 0.212 | 0.208 | 0.265 | 0.535 | schematic | met |
+| loop_gain | at least 72 | dB | 87 | 87.9 | 82.9 | 10.9 | schematic | met |
+| front_phase_margin | at least 60 | deg | 81.9 | 88.4 | 76.6 | 16.6 | schematic | met |
+| front_cm_phase_margin | at least 45 | deg | 93.8 | 100 | 92.8 | 47.8 | schematic | met |
+| booster_phase_margin | at least 45 | deg | 61.2 | 63.6 | 59.5 | 14.5 | schematic | met |
 | stage_phase_margin | at least 60 | deg | 66.4 | 66.5 | 61.4 | 1.41 | schematic | met |
 | stage_cm_phase_margin | at least 45 | deg | 83.1 | 78.7 | 87.3 | 33.7 | schematic | met |
 | vcm_phase_margin | at least 45 | deg | 97.1 | 97.2 | 97.2 | 52.1 | schematic | met |
@@ -149,16 +151,18 @@ Configuration sicapo:
 | flow_violations | at most 0 | count | 0 |  |  | 0 | configured | met |
 | threshold_digits | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | wakeup_late_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
-| wakeup_swing | at most 2 | us | 1.05 | 1.45 | 0.851 | 0.549 | schematic | met |
+| wakeup_swing | at most 2 | us | 1.08 | 1.28 | 0.876 | 0.724 | schematic | met |
+| wakeup_swing_fast | at most 1 | us | 1.08 | 1.28 | 0.876 | -0.276 | schematic | stretch, missed at tt, ss_cold, printed only |
 | wakeup_swing_late_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | valid_codes | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
 | valid_codes_swing | at most 0 | count | 0 | 0 | 0 | 0 | schematic | met |
+| sndr_typical | at least 56 | dB | 60.2 |  |  | 4.23 | model on schematic blocks | met |
 | stage_loop_gain | at least 58 | dB | 59.9 | 59.2 | 59.6 | 1.16 | schematic | met |
 | bias_front_current | at least 14.5 and at most 27.3 | uA | 19.4 | 14.6 | 27.3 | 0.0308 | schematic | met |
 | bias_stage_current | at least 7.2 and at most 13.7 | uA | 9.71 | 7.29 | 13.6 | 0.0515 | schematic | met |
-| front_gain_error | at least -0.2 and at most 0.2 | % | -0.0653 | -0.105 | -0.0759 | 0.0952 | schematic, worst of 3 samples | met |
-| front_offset | at least -15 and at most 15 | mV | -4.75 | -4.59 | -4.85 | 10.1 | schematic, worst of 3 samples | met |
-| sampling_skew | at least -20 and at most 20 | mV | -0.368 | -2.81 | 0.101 | 17.2 | schematic | met |
+| front_gain_error | at least -0.2 and at most 0.2 | % | -0.0633 | -0.0985 | -0.0693 | 0.102 | schematic, worst of 3 samples | met |
+| front_offset | at least -15 and at most 15 | mV | -2.36 | -2.23 | -2.58 | 12.4 | schematic, worst of 3 samples | met |
+| sampling_skew | at least -20 and at most 20 | mV | -0.401 | -2.98 | 0.185 | 17 | schematic | met |
 | plate_reset | at most 1 | mV | 0.0991 | 0.201 | 0.0175 | 0.799 | schematic | met |
 | threshold_settling | at most 3 | mV | 1.77 | 1.98 | 1 | 1.02 | schematic | met |
 | flash_trip_error | at most 80 | mV | 25.5 | 22.5 | 31.5 | 48.5 | schematic, worst of 3 samples | met |
@@ -168,7 +172,7 @@ Configuration front_core:
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| residue_error | at most 0.8 | mV | 0.35 | 0.283 | 0.431 | 0.369 | layout | met |
+| residue_error | at most 0.8 | mV | 0.202 | 0.18 | 0.244 | 0.556 | layout | met |
 <!-- end of results table -->
 
 The column From says where each figure comes from. Schematic means that the bench simulated
@@ -217,14 +221,14 @@ the runs named under each one (`make datasheet-plots`).
 
 ![Model spectrum](model_spectrum.png)
 
-The model's spectrum of the −1 dBFS sine at 983/4096 of the clock, 4096 points, with the noise terms on, at ff_hot in mismatch sample 1 of the whole run named
+The model's spectrum of the −1 dBFS sine at 983/4096 of the clock, 4096 points, with the noise terms on, at ff_hot in mismatch sample 2 of the whole run named
 above, the lowest SNDR of its nine samples.
 
 ![Model DNL and INL](model_linearity.png)
 
 DNL and INL of the model from a sine histogram of 2^17 points, 2.5% beyond full scale, with
-the parameters and the seed of the same sample (`make histogram`). That run gave a DNL from −0.38 to +0.20 LSB, an INL of at most
-0.51 LSB and no missing code. The noise terms were on, so the DNL holds noise as well as
+the parameters and the seed of the same sample (`make histogram`). That run gave a DNL from −0.26 to +0.32 LSB, an INL of at most
+0.61 LSB and no missing code. The noise terms were on, so the DNL holds noise as well as
 the steps of the transfer.
 
 ![Stage-1 residue](front_residue.png)
