@@ -27,7 +27,7 @@ ff_hot.
 
 With the front op-amp resized for headroom as well, the whole run of d81546f gave 1.39 dB
 at tt and ff_hot and 0 dB at ss_cold, within the limit. At tt two codes still differ by one
-LSB, 613 against 614 at +0.160 V and 435 against 436 at -0.119 V, each within a few tenths
-of an LSB of a code edge. The row therefore holds with 0.6 dB of margin, and one more code
+LSB, 613 against 614 at +0.160 V and 435 against 436 at -0.119 V, whose ideal values lie
+0.08 and 0.11 LSB above a code edge. The row therefore holds with 0.6 dB of margin, and one more code
 moved by one LSB would miss it, which is the sensitivity of a 16-sample record that the
 review of the plan found.
