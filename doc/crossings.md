@@ -27,7 +27,13 @@ finishes at every corner in under a minute. The stage op-amp's loop gain still h
 margin, 0.8 dB at ff_hot_low in the networks of stages 4 and 7, and no sizing that was tried
 raised it without losing phase margin in stage 7.
 
-The tables below come from `make crossings` runs on commit 034a781.
+The sampling bench now also reads the skew where the sine passes +-0.5 V. At ss_cold_high
+the MDAC's sample through +0.5 V reads 0.58 ns later than its samples through zero and
+-0.5 V, which gives a skew of -11.9 mV against the limit of 20 mV, while at every other
+corner the three readings lie within 0.06 ns of each other. Its cause is not found yet, and
+the case stands in `signoff/pending`.
+
+The tables below come from `make crossings` runs on commit 0250ca8.
 
 ## Converter blocks
 
@@ -39,8 +45,8 @@ Configuration crossings:
 
 | Row | Limit | Unit | ss_hot | ss_cold_high | ff_cold | ff_hot_low | ss_low_rc | ff_high_rc | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| loop_gain | at least 72 | dB | 82.3 | 89.5 | 88.2 | 78.5 | 85.6 | 86.7 | 6.51 | schematic | met |
-| front_phase_margin | at least 60 | deg | 87.3 | 85.4 | 79.1 | 77.6 | 77.9 | 81.6 | 17.6 | schematic | met |
+| loop_gain | at least 72 | dB | 82.3 | 89.6 | 88.2 | 78.5 | 85.6 | 86.8 | 6.53 | schematic | met |
+| front_phase_margin | at least 60 | deg | 87.3 | 85.4 | 79.1 | 77.6 | 77.8 | 81.6 | 17.6 | schematic | met |
 | front_cm_phase_margin | at least 45 | deg | 99.5 | 93.3 | 91.4 | 94.9 | 99.9 | 91.6 | 46.4 | schematic | met |
 | booster_phase_margin | at least 45 | deg | 63.1 | 62.6 | 59.8 | 59.6 | 60.2 | 63 | 14.6 | schematic | met |
 | stage_phase_margin | at least 60 | deg | 66.8 | 70.6 | 65.8 | 61.9 | 65.8 | 64.3 | 1.92 | schematic | met |
@@ -50,7 +56,7 @@ Configuration crossings:
 | stage_loop_gain | at least 58 | dB | 60.5 | 59.5 | 59 | 58.8 | 59 | 60.1 | 0.791 | schematic | met |
 | bias_front_current | at least 14.5 and at most 27.3 | uA | 19.3 | 15 | 20.3 | 25.7 | 21.5 | 17.2 | 0.541 | schematic | met |
 | bias_stage_current | at least 7.2 and at most 13.7 | uA | 9.63 | 7.51 | 10.2 | 12.8 | 10.7 | 8.61 | 0.309 | schematic | met |
-| sampling_skew | at least -20 and at most 20 | mV | -2.74 | 0.997 | 0.112 | 0.237 | -0.341 | -0.507 | 17.3 | schematic | met |
+| sampling_skew | at least -20 and at most 20 | mV | -2.37 | -11.9 | -0.347 | 0.361 | -0.549 | -0.431 | 8.09 | schematic | met |
 | plate_reset | at most 1 | mV | 0.158 | 0.167 | 0.0101 | 0.0197 | 0.063 | 0.0301 | 0.833 | schematic | met |
 | threshold_settling | at most 3 | mV | 1.41 | 1.58 | 1.35 | 1.86 | 1.78 | 2.64 | 0.363 | schematic | met |
 <!-- end of results table -->
@@ -65,5 +71,5 @@ in `build/crossings/`, are all inside the rows' limits.
 |---|---|---|---|---|---|---|---|
 | flash trip error (mV) | at most 80 | 1.5 | 1.5 | 1.5 | 1.5 | 4.5 | 1.5 |
 | stage trip error (mV) | at most 200 | 1.74 | 0.56 | 0.01 | 0.45 | 0.75 | 0.31 |
-| front gain error (%) | -0.2 to 0.2 | -0.044 | -0.042 | -0.044 | -0.042 | -0.044 | -0.042 |
-| front offset (mV) | -15 to 15 | -0.08 | -0.17 | -0.26 | -0.25 | -0.23 | -0.19 |
+| front gain error (%) | -0.2 to 0.2 | -0.044 | -0.044 | -0.047 | -0.045 | -0.048 | -0.045 |
+| front offset (mV) | -15 to 15 | -0.06 | -0.12 | -0.19 | -0.18 | -0.17 | -0.13 |
