@@ -42,7 +42,7 @@ is about 3.3 times the work a sample for a quarter of the samples, a saving near
 and the comparators would no longer share their plates with the one under test as they do
 in the converter. It was not built.
 
-With these changes and the model characterisation's own (failure note model_run_time), a
-clean-clone run of `.ci/run` on commit d81546f took 24.0 minutes of wall time on eight
-cores, with SIGNOFF PASS on both configurations. The README's bench table gives each
-bench's CPU time in that run.
+With these changes and the model characterisation's own (failure note model_run_time),
+clean-clone runs of `.ci/run` on eight cores took 24.0 minutes of wall time on commit
+d81546f and 20.1 minutes on commit 7aa232c, with SIGNOFF PASS on both configurations in
+each. The README's bench table gives each bench's CPU time in the second.

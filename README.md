@@ -22,7 +22,7 @@ datasheet is `doc/datasheet.md`.
 
 The tables below are written by `scripts/results_table.py` (`make tables` after a whole
 run) from the figures of the whole runs of both configurations that `.ci/run` made on a clean
-clone of commit d81546f on 2026-12-21. A row is judged at every corner unless the
+clone of commit 7aa232c on 2026-12-21. A row is judged at every corner unless the
 specification names fewer, and a row with mismatch samples shows its worst sample at each
 corner. The logic and flow rows are judged once, and signoff names their netlists
 configured. The margin is
@@ -234,23 +234,23 @@ the README's test command in `.ci/run`.
 | Configuration | Bench | Runs | CPU minutes a run |
 |---|---|---|---|
 | sicapo | bias | 3 | under 0.1 |
-| sicapo | converter | 3 | 8.4 to 9.5 |
-| sicapo | flow | 1 | 2.7 (wall) |
-| sicapo | front_loop | 3 | 0.3 to 0.4 |
+| sicapo | converter | 3 | 6.1 to 7.2 |
+| sicapo | flow | 1 | 2.4 (wall) |
+| sicapo | front_loop | 3 | 0.2 to 0.3 |
 | sicapo | logic | 1 | under 0.1 (wall) |
-| sicapo | mdac_mismatch | 9 | 0.6 to 1.0 |
-| sicapo | model | 12 | 2.1 to 3.2 |
-| sicapo | plates | 3 | 1.3 to 1.4 |
-| sicapo | powerdown | 1 | 7.0 |
-| sicapo | residue | 3 | 6.3 to 7.0 |
-| sicapo | sampling | 3 | 1.3 to 1.5 |
+| sicapo | mdac_mismatch | 9 | 0.6 to 0.8 |
+| sicapo | model | 12 | 1.7 to 2.5 |
+| sicapo | plates | 3 | 1.0 to 1.1 |
+| sicapo | powerdown | 1 | 5.5 |
+| sicapo | residue | 3 | 4.8 to 5.4 |
+| sicapo | sampling | 3 | 1.0 to 1.1 |
 | sicapo | stage_loop | 3 | under 0.1 |
-| sicapo | thresholds | 9 | 2.3 to 3.4 |
-| sicapo | wakeup | 3 | 3.4 to 4.0 |
-| sicapo | wakeup_swing | 3 | 3.5 to 4.1 |
-| front_core | core_residue | 3 | 1.1 to 1.4 |
+| sicapo | thresholds | 9 | 2.3 to 3.0 |
+| sicapo | wakeup | 3 | 2.5 to 2.9 |
+| sicapo | wakeup_swing | 3 | 3.0 to 3.6 |
+| front_core | core_residue | 3 | 1.1 |
 
-The whole run took 24.0 minutes of wall time, and the sign-off runs above 159 CPU minutes.
+The whole run took 20.1 minutes of wall time, and the sign-off runs above 127 CPU minutes.
 <!-- end of bench times -->
 
 Noise is not simulated in any transient bench, because ngspice's devices are silent there.

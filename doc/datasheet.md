@@ -117,7 +117,7 @@ side, the clock through 50 Ω with 100 ps edges, and the references and supplies
 | ff_hot | fast | 1.89 V | 85 °C | low |
 
 The table below is written by `scripts/results_table.py` (`make tables`) from the figures of
-the whole run of `.ci/run` on a clean clone of commit d81546f on 2026-12-21. Each row is
+the whole run of `.ci/run` on a clean clone of commit 7aa232c on 2026-12-21. Each row is
 judged at every corner unless the specification names fewer, and the margin is the worst
 distance inside the limit over the corners.
 
