@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import resource
 import sys
 
 import numpy as np
@@ -631,15 +630,6 @@ def corner_kelvin():
         raise measure.MeasureError(f"SIGNOFF_TEMP is {value!r}, not a temperature") from error
 
 
-def simulate(run, deck):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run.simulate(deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"{deck}: {seconds:.1f} s of CPU")
-    return log
-
-
 def characterise(run):
     stage_side, half_side = unit_sides()
     for name, text in (("model_timing.spice", timing(stage_side, half_side)),
@@ -652,19 +642,19 @@ def characterise(run):
     with open(run.path("model_summing_nodes.spice"), "w") as out:
         out.write(device_probes(nodes))
 
-    log = simulate(run, "model_residue")
+    log = run.simulate("model_residue")
     capacitances = node_capacitances(log, nodes, SAMPLING_CAPACITORS)
     residues = read_residues(run.path("model_residue.dat"))
     parameters = residue_parameters(residues)
     parameters["mdac_tau"] = mdac_tau(residues, parameters)
 
-    log = simulate(run, "model_flash")
+    log = run.simulate("model_flash")
     parameters.update(trip_parameters(log, ["flash"]))
     parameters["flash_tau"] = flash_tau(run.path("model_flash.dat"))
-    log = simulate(run, "model_comparators")
+    log = run.simulate("model_comparators")
     parameters.update(trip_parameters(log, ["stage", "last"]))
 
-    log = simulate(run, "model_front_noise") + simulate(run, "model_stage_noise")
+    log = run.simulate("model_front_noise") + run.simulate("model_stage_noise")
     parameters.update(noise_parameters(log, parameters, capacitances, stage_side, half_side, corner_kelvin()))
 
     check_range(parameters)
