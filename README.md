@@ -219,6 +219,7 @@ Each run takes one core.
 | front_loop | schematic front core fed from the bias cell and loaded by stage 2, loop probes at three residues |
 | stage_loop | ota_stage in the networks of stages 2, 3, 4 to 6 and 7 |
 | bias | bias cell start-up and VCM buffer loop |
+| bias_pulse | bias cell with each output into its own op-amp, a 5 ns PD pulse after it has run and PRE has fallen |
 | core_residue | front core configuration, the extracted core loaded by the next stage's sampling network |
 | model | block characterisation for the model (stage-1 and stage-cell residues at real timing, trip points, sampling lags, `.noise`), then the model on 4096 points, three mismatch samples a corner |
 | logic | self-checking bench of the logic around the model, and the reset test, in Icarus |
