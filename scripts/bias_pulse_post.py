@@ -8,15 +8,18 @@ import sicapo_measure as measure
 
 OUTPUTS = ["front", "s2", "s3", "s4", "s5", "s6", "s7"]
 WINDOW = 100e-9
+GUARD = 10e-9
 SETTLED = 0.01
 AFTER_PULSE = 2e-6
 
 
 def window_mean(time, signal, end):
-    inside = (time > end - WINDOW) & (time <= end)
+    # time-weighted, because ngspice's steps crowd at every edge
+    inside = (time >= end - WINDOW) & (time <= end)
     if np.count_nonzero(inside) < 2:
         raise measure.MeasureError(f"no samples in the {WINDOW * 1e9:.0f} ns before {end * 1e6:.3f} us")
-    return float(signal[inside].mean())
+    span = time[inside][-1] - time[inside][0]
+    return float(np.sum(np.diff(time[inside]) * (signal[inside][1:] + signal[inside][:-1]) / 2) / span)
 
 
 def measure_pulse():
@@ -35,29 +38,37 @@ def measure_pulse():
     error = np.zeros(len(time))
     current_error = 0.0
     for name in OUTPUTS:
-        before = window_mean(time, data[name], pulse_start)
+        before = window_mean(time, data[name], pulse_start - GUARD)
         if before <= 0:
             raise measure.MeasureError(f"output {name} carries no current before the pulse")
         after = window_mean(time, data[name], time[-1])
         current_error = max(current_error, abs(after / before - 1))
         error = np.maximum(error, np.abs(data[name] / before - 1))
 
-    # last moment after the pulse at which an output lies outside the band
-    outside = np.nonzero((time > pulse_start) & (error > SETTLED))[0]
-    settled = time[outside[-1]] if len(outside) else pulse_start
-
-    # A preset that never starts counts as one that ends with the pulse.
+    # The op-amps are released when PRE falls, or when PD does if no preset follows.
     preset_rises = measure.rising_edges(time, data["pre"])
     preset_falls = measure.falling_edges(time, data["pre"])
-    preset_end = pulse_end
-    if np.any(preset_rises >= pulse_start):
+    preset = np.any(preset_rises >= pulse_start)
+    release = pulse_end
+    checked_until = time[-1]
+    if preset:
         later = preset_falls[preset_falls > pulse_start]
-        preset_end = later[-1] if len(later) else time[-1]
+        release = later[-1] if len(later) else time[-1]
+        # PRE's own edge kicks the outputs, so the check stops short of it
+        checked_until = release - GUARD
+
+    # settled at the first sample after the last one outside the band
+    span = (time >= pulse_start) & (time <= checked_until)
+    outside = np.nonzero(span & (error > SETTLED))[0]
+    settled = pulse_start
+    if len(outside):
+        last = outside[-1]
+        settled = time[last + 1] if last + 1 < len(time) and time[last + 1] <= checked_until else time[-1]
 
     measure.print_figure("current_error_pct", current_error * 100)
     measure.print_figure("settled_us", (settled - pulse_end) * 1e6)
-    measure.print_figure("preset_us", (preset_end - pulse_end) * 1e6)
-    measure.print_figure("preset_margin_us", (preset_end - settled) * 1e6)
+    measure.print_figure("preset_us", (release - pulse_end) * 1e6)
+    measure.print_figure("preset_margin_us", (release - settled) * 1e6)
 
 
 if __name__ == "__main__":

@@ -44,9 +44,9 @@ def test_a_restart_with_a_preset_that_outlasts_the_settling(tmp_path):
     status, figures = run_post(tmp_path)
     assert status == 0
     assert figures["current_error_pct"] == pytest.approx(0, abs=1e-6)
-    assert figures["settled_us"] == pytest.approx(0.093, abs=3e-3)
+    assert figures["settled_us"] == pytest.approx(0.095, abs=3e-3)
     assert figures["preset_us"] == pytest.approx(0.595, abs=3e-3)
-    assert figures["preset_margin_us"] == pytest.approx(0.502, abs=3e-3)
+    assert figures["preset_margin_us"] == pytest.approx(0.499, abs=3e-3)
 
 
 def test_a_preset_shorter_than_the_settling_is_negative(tmp_path):

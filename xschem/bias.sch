@@ -251,12 +251,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 800 0 0 {name=CRAMP model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2100 770 0 0 {name=l152 lab=ramp}
 C {lab_pin.sym} 2100 830 0 0 {name=l153 lab=VSS}
 T {sets the preset time with MPR} 2140 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRR L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l154 lab=ramp}
 C {lab_pin.sym} -20 1000 0 0 {name=l155 lab=PD}
 C {lab_pin.sym} 20 1030 0 1 {name=l156 lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l157 lab=VSS}
-T {discharges the ramp in power-down} 40 940 0 0 0.2 0.2 {}
+T {empties the 1.9 pF ramp within 1 ns of PD, so a short pulse still presets} 40 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MIRN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l158 lab=pre_1}
 C {lab_pin.sym} 280 1000 0 0 {name=l159 lab=ramp}
