@@ -11,7 +11,7 @@ CORNER ?= tt
 SAMPLES ?= 3
 PYTHON ?= python3
 
-.PHONY: all netlists logic layout plots converter bench mc flow test signoff crossings tables clean
+.PHONY: all netlists logic layout plots converter bench mc flow test signoff crossings tables pulse-widths converter-pulse clean
 
 all: netlists logic build/stdcells.spice build/residue_input.spice build/core_residue_input.spice layout
 
@@ -115,6 +115,16 @@ bench: all
 
 mc: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# The bias cell through PD pulses of each width here, and the whole converter through a
+# 5 ns pulse, at the three corners, outside CI.
+PULSE_WIDTHS ?= 0.1n,0.2n,0.25n,0.3n,0.35n,0.4n,0.5n,1n,2n,5n,20n,100n,1u
+
+pulse-widths: all
+	signoff sim $(CONFIG) bias_pulse --corner tt,ss_cold,ff_hot --at pulse_width=$(PULSE_WIDTHS)
+
+converter-pulse: all
+	signoff sim sim/converter_pulse.toml converter_pulse --corner tt,ss_cold,ff_hot
 
 # routed logic, in build/flow
 flow:

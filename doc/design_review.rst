@@ -312,3 +312,20 @@ of a whole run, found five more cases and several lesser ones.
        note ``sampling_skew_outer_thresholds``). The comments were shortened.
      - Model bench, rows ``sndr`` and ``sndr_typical``, and sampling bench, row
        ``sampling_skew`` with the planted fault ``flash_reset_width``. Run in CI.
+
+A bench that pulses PD while the bias generator runs found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - A PD pulse of a few nanoseconds left the preset ramp full and the reference off.
+     - serious
+     - PD empties the preset ramp within 1 ns, before the reference can collapse.
+     - Bias pulse bench, rows ``pulse_restart`` and ``pulse_preset``. Run in CI.

@@ -101,6 +101,10 @@ wake-up is the row wakeup_swing, with the input alternating between +0.78 V and 
 one sample to the next, where every stage carries a large residue. Its stretch row
 wakeup_swing_fast holds it to the specification's 1 us, and the datasheet gives what sets it.
 
+The rows pulse_restart and pulse_preset give the running bias generator a 5 ns PD pulse and
+hold its output currents and the preset that must follow. The datasheet gives the shortest
+PD pulse allowed.
+
 ## Layout
 
 The stage-1 MDAC core is drawn by `layout/front_core.tcl` in Magic and described in
@@ -128,10 +132,13 @@ and code, then the figures:
 
 `make bench BENCH=residue CORNER=ss_cold` runs any bench at one corner, `make mc BENCH=thresholds
 CORNER=tt` its mismatch samples, and `make -j8 crossings` the short benches at the corner
-crossings. After a whole run, `make datasheet-plots` and `make histogram` draw the
-datasheet's curves from its run folders with Python's matplotlib, and `make tables` writes
-the results tables and the bench times of this file and the results table of the datasheet. The rows that are not met yet, and the parts not built yet, are listed with their
-reasons in `signoff/pending`.
+crossings. `make pulse-widths` runs the bias pulse bench over PD pulses from 0.1 ns to 1 us,
+whose shortest ones miss pulse_preset, and `make converter-pulse` the whole converter through
+a 5 ns pulse, both at the three corners and outside CI. After a whole run,
+`make datasheet-plots` and `make histogram` draw the datasheet's curves from its run
+folders with Python's matplotlib, and `make tables` writes the results tables and the bench
+times of this file and the results table of the datasheet. The rows that are not met yet,
+and the parts not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Ports
 

@@ -78,8 +78,15 @@ gated clock a short first edge that counts too, so DV rises 1.65 to 1.75 us afte
 release, depending on the clock phase. Every code while DV is high is within 1 LSB of
 its settled value at every corner, for a DC input and for an input alternating between
 +0.78 V and −0.78 V from one sample to the next (rows valid_codes and valid_codes_swing).
-A PD pulse of any length, even shorter than a clock period, clears DV at once and restarts
-the count when it ends.
+A PD pulse clears DV at once and restarts the count when it ends, and it must last at
+least 1 ns. The bias generator empties its preset ramp within 1 ns of PD's rise, so such a
+pulse restarts the reference and presets the op-amps again, as a long power-down does. In
+the bias_pulse bench at commit 65359de (`make pulse-widths`), pulses from 1 ns to 1 us gave
+at least 98% of a long power-down's preset at every corner, while pulses of 0.3 ns or
+shorter gave no preset or a short one and left the bias currents disturbed for up to
+0.23 us. The whole converter with the same bias generator, run through a 5 ns pulse by
+`make converter-pulse`, gave 16 codes with DV that lay within 0.71 LSB of a gain and offset
+fit at every corner.
 
 The wake-up is the time from the release of PD to the first code within 1 LSB of its
 settled value. With the specification's DC input of +0.4 V (row wakeup) the stage-1
@@ -255,7 +262,9 @@ gates synthesised from the RTL in the transistor benches, and as kit cells at tr
 level in the power-down bench. Its self-checking bench drives the model with ideal
 parameters through sines, ramps, levels up to ±2 V, PD pulses in mid-conversion and pulses
 shorter than a clock period, and checks every code and DV. The reset test in Icarus starts
-every register unknown. The kit's OpenROAD flow routes the logic and times it at the slow
+every register unknown. The bias_pulse bench gives the running bias generator a 5 ns PD
+pulse with each output feeding its own op-amp, and holds the output currents and the new
+preset. The kit's OpenROAD flow routes the logic and times it at the slow
 and fast cell corners with a 5% derate, using the platform's nominal wiring parasitics at
 both corners. Four planted faults, one in the flash's sampling switches, one in the stage
 cell's capacitors, one in the logic's wake-up count and one in the core's layout, are each
