@@ -149,7 +149,7 @@ and the parts not built yet, are listed with their reasons in `signoff/pending`.
 | INP, INN | input | 1.6 Vpp differential about 0.9 V | signal, full scale ±0.8 V differential |
 | VREFP, VREFN | input | 1.30 V and 0.50 V | references, VR = 0.8 V |
 | VCM | output | midpoint of VREFP and VREFN | common mode for the input driver |
-| CLK | input | 10 MHz, 45 to 55% duty | high is the input sampling phase; the sample is taken on the falling edge |
+| CLK | input | 10 MHz, 45 to 55% duty | high is the input sampling phase; the sample is taken just after the falling edge, by the aperture delay that the datasheet gives |
 | PD | input | high powers down | resets the logic asynchronously; must be held high until both supplies are valid |
 | D[9:0] | output | offset binary | code 512 is the first code above zero input |
 | DV | output | high once codes are valid | low in power-down and for 18 clock edges after PD falls |

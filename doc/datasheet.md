@@ -50,10 +50,16 @@ beyond full scale gives 0 or 1023 and never folds back.
 |---|---|---|
 | Clock frequency | 10 MHz | the design point of every budget |
 | Clock duty | 45 to 55% | high is the sampling phase |
-| Sampling instant | falling edge of CLK | the early phase opens the top-plate switches |
+| Sampling instant | 0.30 to 0.40 ns after the falling edge of CLK | aperture delay, from CLK's mid-supply crossing at the pin to the instant the MDAC holds its sample |
 | Latency | 4.5 clock periods | from the sampling edge to the rising CLK edge that updates D |
 | D valid | one clock period | from that rising edge to the next |
 | Wake-up | 1.65 to 1.75 us | from the falling edge of PD to the rising edge of DV, 18 edges of the logic clock |
+
+The aperture delay is the clock generator's delay from CLK to the early phase PH1E, 0.65 to
+1.01 ns, less the time by which the MDAC isolates its sample before PH1E crosses
+mid-supply, 0.25 to 0.70 ns. Both were read from the sampling deck's runs at tt, ss_cold and
+ff_hot that `make converter-pulse` made on commit 65359de, and the shortest delay is that
+at ss_cold.
 
 A sample taken on a falling CLK edge appears on D after the fifth rising edge that follows.
 D and DV change together on the rising edge of CLK, after the clock generator's delay, so a
