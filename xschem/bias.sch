@@ -247,10 +247,10 @@ C {lab_pin.sym} 1780 800 0 0 {name=l149 lab=vbp}
 C {lab_pin.sym} 1820 830 0 1 {name=l150 lab=ramp}
 C {lab_pin.sym} 1820 800 0 1 {name=l151 lab=VDD}
 T {quarter unit charges the preset ramp} 1840 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 800 0 0 {name=CRAMP model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 800 0 0 {name=CRAMP model=cap_mim_m3_1 W=30.75 L=30.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 770 0 0 {name=l152 lab=ramp}
 C {lab_pin.sym} 2100 830 0 0 {name=l153 lab=VSS}
-T {sets the preset time with MPR} 2140 740 0 0 0.2 0.2 {}
+T {sets the preset time with MPR, 30.75 um with the drain of MRR} 2140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MRR L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l154 lab=ramp}
 C {lab_pin.sym} -20 1000 0 0 {name=l155 lab=PD}
