@@ -19,13 +19,22 @@ MRR is now 16/0.15 um in four fingers. It takes the ramp below the PRE threshold
 0.3 ns after PD rises, before the reference has lost its running state, so the start-up is
 armed whenever a pulse can have knocked the reference out, and a pulse of 1 ns empties the
 ramp. The output currents, the supply and power-down currents and the start-up time of the
-bias bench are unchanged to five digits. PRE falls 7 to 11 ns later after a release,
-because MRR's drain adds capacitance to the ramp.
+bias bench are unchanged to five digits.
+
+MRR's drain adds capacitance to the ramp, and PRE then fell 7 to 11 ns later after a
+release. The clean-clone run of cb40437 passed with it, but the converter's first samples
+fall while the op-amps' common mode is still recovering from the preset, and several
+figures moved: conversion at ss_cold read 0.859 LSB against 0.439, model_agreement 1.93 dB
+at ff_hot against 1.39, and wakeup_swing 1.38 us at ss_cold against 1.28, where the first
+code within 1 LSB came one sample later. CRAMP is therefore 30.75 um in place of 31 um,
+which keeps PRE's fall within 1.5 ns of the earlier cell's at every corner. The converter
+bench at ss_cold and ff_hot and the wake-up swing bench at ss_cold then gave the earlier
+figures again.
 
 Results
 -------
 
-``make pulse-widths`` at commit 65359de runs the bench with pulses from 0.1 ns to 1 us at
+``make pulse-widths`` at commit 823931d runs the bench with pulses from 0.1 ns to 1 us at
 tt, ss_cold and ff_hot, and the same bench at the six crossing corners of
 ``sim/crossings.toml`` ran pulses from 0.1 to 5 ns.
 
@@ -45,8 +54,9 @@ tt, ss_cold and ff_hot, and the same bench at the six crossing corners of
      - A shorter preset that still outlasts the currents' settling, at every corner and
        crossing.
    * - 0.1 to 0.35 ns
-     - No preset, or one that ends before the currents have settled, at some corners. The
-       currents leave their 1% band for 0.05 to 0.23 us, and pulse_preset is missed.
+     - No preset, or one that ends before the currents have settled, at some corners.
+       Without a preset the currents leave their 1% band for 0.05 to 0.19 us, and
+       pulse_preset is missed.
 
 A minimum PD width therefore remains, and the datasheet asks for 1 ns. A pulse that short
 also reaches the op-amps' own power-down clamps, which no change in the bias cell can

@@ -50,7 +50,7 @@ beyond full scale gives 0 or 1023 and never folds back.
 |---|---|---|
 | Clock frequency | 10 MHz | the design point of every budget |
 | Clock duty | 45 to 55% | high is the sampling phase |
-| Sampling instant | 0.30 to 0.40 ns after the falling edge of CLK | aperture delay, from CLK's mid-supply crossing at the pin to the instant the MDAC holds its sample |
+| Sampling instant | 0.31 to 0.40 ns after the falling edge of CLK | aperture delay, from CLK's mid-supply crossing at the pin to the instant the MDAC holds its sample |
 | Latency | 4.5 clock periods | from the sampling edge to the rising CLK edge that updates D |
 | D valid | one clock period | from that rising edge to the next |
 | Wake-up | 1.65 to 1.75 us | from the falling edge of PD to the rising edge of DV, 18 edges of the logic clock |
@@ -58,7 +58,7 @@ beyond full scale gives 0 or 1023 and never folds back.
 The aperture delay is the clock generator's delay from CLK to the early phase PH1E, 0.65 to
 1.01 ns, less the time by which the MDAC isolates its sample before PH1E crosses
 mid-supply, 0.25 to 0.70 ns. Both were read from the sampling deck's runs at tt, ss_cold and
-ff_hot that `make converter-pulse` made on commit 65359de, and the shortest delay is that
+ff_hot that `make converter-pulse` made on commit 823931d, and the shortest delay is that
 at ss_cold.
 
 A sample taken on a falling CLK edge appears on D after the fifth rising edge that follows.
@@ -87,12 +87,11 @@ its settled value at every corner, for a DC input and for an input alternating b
 A PD pulse clears DV at once and restarts the count when it ends, and it must last at
 least 1 ns. The bias generator empties its preset ramp within 1 ns of PD's rise, so such a
 pulse restarts the reference and presets the op-amps again, as a long power-down does. In
-the bias_pulse bench at commit 65359de (`make pulse-widths`), pulses from 1 ns to 1 us gave
+the bias_pulse bench at commit 823931d (`make pulse-widths`), pulses from 1 ns to 1 us gave
 at least 98% of a long power-down's preset at every corner, while pulses of 0.3 ns or
-shorter gave no preset or a short one and left the bias currents disturbed for up to
-0.23 us. The whole converter with the same bias generator, run through a 5 ns pulse by
-`make converter-pulse`, gave 16 codes with DV that lay within 0.71 LSB of a gain and offset
-fit at every corner.
+shorter gave no preset, or one that ended before the bias currents had settled. The whole
+converter, run through a 5 ns pulse on the same commit by `make converter-pulse`, gave 16
+codes with DV that lay within 0.64 LSB of a gain and offset fit at every corner.
 
 The wake-up is the time from the release of PD to the first code within 1 LSB of its
 settled value. With the specification's DC input of +0.4 V (row wakeup) the stage-1
