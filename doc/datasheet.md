@@ -129,7 +129,7 @@ side, the clock through 50 Ω with 100 ps edges, and the references and supplies
 | ff_hot | fast | 1.89 V | 85 °C | low |
 
 The table below is written by `scripts/results_table.py` (`make tables`) from the figures of
-the whole run of `.ci/run` on a clean clone of commit 7aa232c on 2026-12-21. Each row is
+the whole run of `.ci/run` on a clean clone of commit 3a95077 on 2026-12-22. Each row is
 judged at every corner unless the specification names fewer, and the margin is the worst
 distance inside the limit over the corners.
 
@@ -139,14 +139,14 @@ Configuration sicapo:
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|
 | sndr | at least 56 | dB | 59.6 | 59.4 | 59.2 | 3.18 | model on schematic blocks, worst of 3 samples | met |
-| sfdr | at least 72 | dB | 81.2 | 81.9 | 78.2 | 6.18 | model on schematic blocks | stretch, printed only |
-| conversion_typical | at most 2 | LSB | 0.524 |  |  | 1.48 | schematic | met |
-| conversion | at most 2 | LSB | 0.524 | 0.439 | 0.552 | 1.45 | schematic | met |
+| sfdr | at least 72 | dB | 81.3 | 81.8 | 78.2 | 6.17 | model on schematic blocks | stretch, printed only |
+| conversion_typical | at most 2 | LSB | 0.523 |  |  | 1.48 | schematic | met |
+| conversion | at most 2 | LSB | 0.523 | 0.439 | 0.552 | 1.45 | schematic | met |
 | model_agreement | at most 2 | dB | 1.39 | 0 | 1.39 | 0.609 | schematic | met |
 | power | at most 11 | mW | 3.01 |  |  | 7.99 | schematic | met |
 | wakeup | at most 2 | us | 0.651 | 0.651 | 0.651 | 1.35 | schematic | met |
 | wakeup_fast | at most 1 | us | 0.651 | 0.651 | 0.651 | 0.349 | schematic | stretch, printed only |
-| powerdown_current | at most 5 | uA |  |  | 0.557 | 4.44 | schematic | met |
+| powerdown_current | at most 5 | uA |  |  | 0.56 | 4.44 | schematic | met |
 | residue_error | at most 0.8 | mV | 0.212 | 0.208 | 0.265 | 0.535 | schematic | met |
 | loop_gain | at least 72 | dB | 87 | 87.9 | 82.9 | 10.9 | schematic | met |
 | front_phase_margin | at least 60 | deg | 81.9 | 88.4 | 76.6 | 16.6 | schematic | met |
@@ -172,19 +172,21 @@ Configuration sicapo:
 | stage_loop_gain | at least 58 | dB | 59.9 | 59.2 | 59.6 | 1.16 | schematic | met |
 | bias_front_current | at least 14.5 and at most 27.3 | uA | 19.4 | 14.6 | 27.3 | 0.0308 | schematic | met |
 | bias_stage_current | at least 7.2 and at most 13.7 | uA | 9.71 | 7.29 | 13.6 | 0.0515 | schematic | met |
+| pulse_restart | at most 1 | % | 0.0361 | 0.0391 | 0.0118 | 0.961 | schematic | met |
+| pulse_preset | at least 0 | us | 0.472 | 0.638 | 0.311 | 0.311 | schematic | met |
 | front_gain_error | at least -0.2 and at most 0.2 | % | -0.0633 | -0.0985 | -0.0693 | 0.102 | schematic, worst of 3 samples | met |
 | front_offset | at least -15 and at most 15 | mV | -2.36 | -2.23 | -2.58 | 12.4 | schematic, worst of 3 samples | met |
-| sampling_skew | at least -20 and at most 20 | mV | -0.401 | -2.98 | 0.185 | 17 | schematic | met |
-| plate_reset | at most 1 | mV | 0.0991 | 0.201 | 0.0175 | 0.799 | schematic | met |
-| threshold_settling | at most 3 | mV | 1.77 | 1.98 | 1 | 1.02 | schematic | met |
+| sampling_skew | at least -20 and at most 20 | mV | -0.402 | -2.98 | 0.183 | 17 | schematic | met |
+| plate_reset | at most 1 | mV | 0.0991 | 0.222 | 0.0175 | 0.778 | schematic | met |
+| threshold_settling | at most 3 | mV | 1.77 | 1.98 | 0.98 | 1.02 | schematic | met |
 | flash_trip_error | at most 80 | mV | 25.5 | 22.5 | 31.5 | 48.5 | schematic, worst of 3 samples | met |
-| stage_trip_error | at most 200 | mV | 15.8 | 13.2 | 22.2 | 178 | schematic, worst of 3 samples | met |
+| stage_trip_error | at most 200 | mV | 15.8 | 13.2 | 22.3 | 178 | schematic, worst of 3 samples | met |
 
 Configuration front_core:
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Margin | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| residue_error | at most 0.8 | mV | 0.202 | 0.18 | 0.244 | 0.556 | layout | met |
+| residue_error | at most 0.8 | mV | 0.202 | 0.181 | 0.244 | 0.556 | layout | met |
 <!-- end of results table -->
 
 The column From says where each figure comes from. Schematic means that the bench simulated
@@ -239,7 +241,7 @@ above, the lowest SNDR of its nine samples.
 ![Model DNL and INL](model_linearity.png)
 
 DNL and INL of the model from a sine histogram of 2^17 points, 2.5% beyond full scale, with
-the parameters and the seed of the same sample (`make histogram`). That run gave a DNL from −0.26 to +0.32 LSB, an INL of at most
+the parameters and the seed of the same sample (`make histogram`). That run gave a DNL from −0.24 to +0.34 LSB, an INL of at most
 0.61 LSB and no missing code. The noise terms were on, so the DNL holds noise as well as
 the steps of the transfer.
 
