@@ -17,6 +17,7 @@ Sicapo converter after a short power-down pulse, sine at 3/16 of the clock
 .param period=100n
 .param release=50n pulse_start=1.5u pulse_width=5n
 .param valid_edges=18 samples=16
+.csparam samples={samples}
 .param record_end={pulse_start + pulse_width + (valid_edges + samples + 1)*period}
 
 * The sine is at 0.22 rad at time zero and so on every clock edge, and any 16 consecutive
@@ -61,6 +62,7 @@ set num_threads=1
 save v(inp_source) v(inn_source) v(xdut.ph1e) v(pd) v(dv)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 run
+echo "samples = $&samples"
 wrdata converter_pulse.dat v(inp_source) v(inn_source) v(xdut.ph1e) v(pd) v(dv)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 rusage time

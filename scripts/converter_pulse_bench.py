@@ -13,20 +13,6 @@ DECK = "converter_pulse"
 COLUMNS = ["inp", "inn", "ph1e", "pd", "dv"] + converter_post.BITS
 
 
-def deck_count(name):
-    # The deck sizes its record for this many samples, so the count is read from its .param.
-    path = os.path.join(command_bench.ROOT, "benches", f"{DECK}.sp")
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    values = [word[len(name) + 1:] for line in text.splitlines() if line.startswith(".param")
-              for word in line.split()[1:] if word.startswith(f"{name}=")]
-    if len(values) != 1 or not values[0].isdigit():
-        raise measure.MeasureError(f"{path} must set {name} once as a whole number")
-    return int(values[0])
-
-
 def pick_samples(time, data, count):
     pulse_starts = measure.rising_edges(time, data["pd"])
     if len(pulse_starts) != 1:
@@ -60,14 +46,14 @@ def pick_samples(time, data, count):
 
 def run_converter_pulse():
     run = command_bench.Run()
-    count = deck_count("samples")
 
     # the input is read where the MDAC isolates its sample at this corner
     run.simulate("sampling")
     delays, _ = sampling_post.network_delays(run.folder)
     measure.print_figure("mdac_delay_ns", delays["mdac"] * 1e9)
 
-    run.simulate(DECK)
+    # the deck sizes its record for this many samples and prints the count
+    count = int(command_bench.printed(run.simulate(DECK), "samples"))
     time, data = measure.read_columns(run.path(f"{DECK}.dat"), COLUMNS)
     pulse_end, valid, edges = pick_samples(time, data, count)
     inputs = np.interp(edges + delays["mdac"], time, data["inp"] - data["inn"])

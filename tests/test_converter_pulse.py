@@ -46,9 +46,3 @@ def test_missing_rise_fall_or_short_record_fails(case):
     time, data = record(**case)
     with pytest.raises(MeasureError):
         bench.pick_samples(time, data, 16)
-
-
-def test_record_is_sized_for_the_same_count():
-    assert bench.deck_count("samples") == 16
-    with pytest.raises(MeasureError):
-        bench.deck_count("period")
